@@ -6,10 +6,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATORS = {
-    "core_cells.py": ["rccr_network", "bias"],
+    "core_cells.py": ["rccr_network"],
     "detector_cells.py": ["combiner", "squarer", "integrator", "comparator"],
 }
-DRAWN = ["sf_buffer"]
+DRAWN = ["sf_buffer", "bias"]
 
 
 @pytest.mark.parametrize("generator", GENERATORS)

@@ -299,4 +299,3 @@ def bias(path):
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "xschem"
     rccr_network(f"{out}/rccr_network.sch")
-    bias(f"{out}/bias.sch")

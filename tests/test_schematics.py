@@ -7,9 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 GENERATORS = {
     "core_cells.py": ["rccr_network"],
-    "detector_cells.py": ["combiner", "squarer", "integrator", "comparator"],
+    "detector_cells.py": ["squarer", "integrator", "comparator"],
 }
-DRAWN = ["sf_buffer", "bias"]
+DRAWN = ["sf_buffer", "bias", "combiner"]
 
 
 @pytest.mark.parametrize("generator", GENERATORS)

@@ -45,71 +45,6 @@ class Logic:
         self.sh.mos(self._n(), N, x, yy + 160, mid, b, "vss", "vss", wn, 0.15, 1, "NAND pull-down, series pair")
 
 
-def combiner():
-    sh = Sheet()
-    sh.pins([("io", "vdd"), ("io", "vss"), ("i", "ibc"), ("i", "vbmux"), ("i", "sel"), ("i", "pair"),
-             ("i", "ip"), ("i", "in"), ("i", "qp"), ("i", "qn"), ("o", "dp"), ("o", "dn")])
-    g = Grid(0, 0)
-
-    sh.text(-20, -120, "TAPS AND TAP BIAS")
-    taps = [("ip", "ti_p"), ("in", "ti_n"), ("qp", "tq_p"), ("qn", "tq_n")]
-    for k, (src, tap) in enumerate(taps):
-        x, y = g.at(k, 0)
-        sh.cap(f"C{k + 1}", x, y, src, tap, 3.2, 3.2, "23 fF tap, 0.15 V at the pair" if k == 0 else None)
-        sh.res(f"R{k + 1}", "res_high_po_0p35", x, y + 200, tap, "vbmux", "vss", 35,
-               "40 k, corner 90 MHz, well below the LO" if k == 0 else None)
-    x, y = g.at(4, 0)
-    sh.cap("C5", x, y, "vbmux", "vss", 15.6, 15.6, "0.5 pF, holds vbmux against mux kicks")
-
-    sh.text(-20, 480, "MUX, I Q OR PARK PER PAIR")
-    mux = [
-        ("M1", "ti_p", "a_i", "ga_p"), ("M2", "ti_n", "a_i", "ga_n"),
-        ("M3", "tq_p", "a_q", "ga_p"), ("M4", "tq_n", "a_q", "ga_n"),
-        ("M5", "vbmux", "pair", "ga_p"), ("M6", "vbmux", "pair", "ga_n"),
-        ("M7", "ti_p", "b_i", "gb_p"), ("M8", "ti_n", "b_i", "gb_n"),
-        ("M9", "tq_p", "b_q", "gb_p"), ("M10", "tq_n", "b_q", "gb_n"),
-        ("M11", "vbmux", "pairb", "gb_p"), ("M12", "vbmux", "pairb", "gb_n"),
-    ]
-    for k, (name, s, gate, d) in enumerate(mux):
-        x, y = g.at(k % 6, 3 + k // 6)
-        sh.mos(name, N, x, y, d, gate, s, "vss", 1, 0.15, 1,
-               "1 um, Ron x gate C far below the LO period" if k == 0 else None)
-
-    sh.text(-20, 1080, "MUX DECODE")
-    lg = Logic(sh, Grid(0, 1200), "MN", "MP")
-    lg.inv(0, 0, "sel", "selb", note="minimum logic")
-    lg.inv(1, 0, "pair", "pairb")
-    lg.nor2(2, 0, "pair", "sel", "a_i", "ma_i")
-    lg.nor2(3, 0, "pair", "selb", "a_q", "ma_q")
-    lg.nor2(4, 0, "pairb", "selb", "b_i", "mb_i")
-    lg.nor2(5, 0, "pairb", "sel", "b_q", "mb_q")
-
-    sh.text(-20, 1580, "TAILS, STEERING AND DUMP")
-    x, y = g.at(0, 9)
-    sh.mos("MT1", PL, x, y, "ibc", "ibc", "vdd", "vdd", 4, 0.5, 1, "lvt, 10 uA diode, keeps the tail out of triode at 1.62 V")
-    x, y = g.at(1, 9)
-    sh.mos("MT2", PL, x, y, "ta", "ibc", "vdd", "vdd", 40, 0.5, 10, "10x, 100 uA tail A")
-    x, y = g.at(2, 9)
-    sh.mos("MT3", PL, x, y, "tb", "ibc", "vdd", "vdd", 40, 0.5, 10, "10x, 100 uA tail B")
-    steer = [("MS1", "ta", "pair", "sa"), ("MS2", "ta", "pairb", "dump"),
-             ("MS3", "tb", "pairb", "sb"), ("MS4", "tb", "pair", "dump")]
-    for k, (name, s, gate, d) in enumerate(steer):
-        x, y = g.at(k, 10)
-        sh.mos(name, P, x, y, d, gate, s, "vdd", 8, 0.15, 2, "20 mV drop at 100 uA" if k == 0 else None)
-    x, y = g.at(4, 10)
-    sh.mos("MD1", P, x, y, "vss", "vbmux", "dump", "dump", 20, 0.15, 4,
-           "twice a pair device, sits at the pair source voltage")
-
-    sh.text(-20, 2180, "PAIRS A AND B")
-    pairs = [("MA1", "ga_p", "sa", "dp"), ("MA2", "ga_n", "sa", "dn"),
-             ("MB1", "gb_p", "sb", "dp"), ("MB2", "gb_n", "sb", "dn")]
-    for k, (name, gate, s, d) in enumerate(pairs):
-        x, y = g.at(k, 12)
-        sh.mos(name, P, x, y, d, gate, s, s, 10, 0.15, 2,
-               "short L for 868 MHz, body to source for headroom" if k == 0 else None)
-    sh.write(OUT / "combiner.sch", "detector_cells.py")
-
-
 def squarer():
     sh = Sheet()
     sh.pins([("io", "vdd"), ("io", "vss"), ("i", "ibs"), ("i", "inp"), ("i", "inn"), ("o", "out")])
@@ -327,7 +262,6 @@ def comparator():
 
 
 if __name__ == "__main__":
-    combiner()
     squarer()
     integrator()
     comparator()

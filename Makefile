@@ -17,7 +17,6 @@ netlists: $(NETLISTS)
 
 # The leaf schematics are written from the device lists in xschem/generate and committed.
 schematics:
-	$(PYTHON) xschem/generate/core_cells.py xschem
 	$(PYTHON) xschem/generate/detector_cells.py xschem
 
 # xschem exits 0 on some failures, so a netlist without its .subckt is an error

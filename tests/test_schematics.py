@@ -6,10 +6,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATORS = {
-    "core_cells.py": ["rccr_network"],
     "detector_cells.py": ["squarer", "integrator", "comparator"],
 }
-DRAWN = ["sf_buffer", "bias", "combiner"]
+DRAWN = ["rccr_network", "sf_buffer", "bias", "combiner"]
 
 
 @pytest.mark.parametrize("generator", GENERATORS)

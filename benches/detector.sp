@@ -20,15 +20,14 @@ cin in 0 150f
 cqp qp 0 150f
 cqn qn 0 150f
 
-* BIAS
+* BIAS CELL FROM THE 10 UA REFERENCE
+* pd comes from the sequencer, low while it calibrates.
 vdd vdd 0 {vdd}
-iibc ibc 0 10u
-iibs ibs 0 10u
-iibi ibi 0 10u
-vbm vbm 0 0.35
-rbm vbm vbmux 40k
-vrf vrf 0 {vdd/2}
-rrf vrf vref 50k
+vchip chip 0 {vdd}
+iref chip ibias 10u
+vpd pd_a 0 0
+xbpd pd_a 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+xbias vdd 0 ibias pd vcm vbsf vbn vbmux vref ibc ibs ibi bias
 
 * CONTROLS IN THE SEQUENCER TIMING
 vsel sel_a 0 pwl(0n {vdd} 150n {vdd} 150.1n 0 250n 0 250.1n {vdd} 450n {vdd} 450.1n 0 550n 0 550.1n {vdd} 750n {vdd} 750.1n 0 850n 0 850.1n {vdd})
@@ -70,6 +69,11 @@ let sign_ok = (d1 gt half) and (d2 lt half)
 let delta_mv = 1000*(v1 - s1)
 let delta2_mv = 1000*(v2 - s2)
 let residual_mv = 1000*(v3 - s3)
-print sign_ok delta_mv delta2_mv residual_mv
+* margin: the lesser of the two decisions' differences in the right direction
+let margin_mv = delta2_mv
+if -delta_mv lt delta2_mv
+  let margin_mv = -delta_mv
+end
+print sign_ok margin_mv delta_mv delta2_mv residual_mv
 .endc
 .end

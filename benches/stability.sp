@@ -33,7 +33,7 @@ xbstrobe strobe_a 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * DETECTOR WITH THE LOOP BROKEN BETWEEN VG AND THE OTA INPUT
 xcomb vdd 0 ibc vbmux sel pair ip in qp qn dp dn combiner
-xsq vdd 0 ibs dp dn isq squarer
+xsq vdd 0 ibs rst dp dn isq squarer
 xint vdd 0 ibi vref isq vg inm rst hold cf smp vout vsample integrator
 xcmp vdd 0 strobe vsample vout cmp comparator
 

@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/mullion_iq.toml
 
-.PHONY: all netlists schematics rtl test pytest signoff calibrate core-ac threshold plots clean
+.PHONY: all netlists rtl test pytest signoff calibrate core-ac threshold plots clean
 
 all: build/python.stamp netlists rtl
 
@@ -14,10 +14,6 @@ build/python.stamp: requirements.txt
 	@touch $@
 
 netlists: $(NETLISTS)
-
-# The leaf schematics are written from the device lists in xschem/generate and committed.
-schematics:
-	$(PYTHON) xschem/generate/detector_cells.py xschem
 
 # xschem exits 0 on some failures, so a netlist without its .subckt is an error
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc

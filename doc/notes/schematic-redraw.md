@@ -1,6 +1,6 @@
-# Hand-drawn leaf schematics of the core and the combiner
+# Hand-drawn leaf schematics
 
-The leaf cells rccr_network, sf_buffer, bias and combiner are now drawn by hand in xschem's text format. Every device is joined to its neighbours by wires, so the topology can be read from the sheet. The devices, their parameters and their connections are the same as before.
+Every leaf cell is now drawn by hand in xschem's text format. The core cells and the combiner were redrawn first, and the detector cells squarer, integrator and comparator followed with their new design. Every device is joined to its neighbours by wires, so the topology can be read from the sheet. In the core cells and the combiner the devices, their parameters and their connections are the same as before. The detector cells match the netlists of their new design, described in the section Detector cells below.
 
 ## Drawing conventions
 
@@ -21,8 +21,6 @@ Some wires cross without joining. In bias these are the PMOS gate line and the p
 | bias | 25 | detector currents on the left, reference mirror, PMOS copies feeding vcm, vbmux and the follower replica, vref divider on the right |
 | combiner | 53 | tails and steering at the top, pairs A and B, mux as a crossbar of tap lines and gate lines, taps on the left, decode logic at the bottom |
 | rccr_network | 240 | I bank P side, Q branch, I bank N side, one column for each leg from G0 to the half LSB |
-
-squarer, integrator and comparator are still written by xschem/generate/detector_cells.py, and `make schematics` now writes only those three.
 
 ## Check against the previous netlists
 
@@ -62,3 +60,58 @@ The redrawn core was simulated with `signoff sim signoff/mullion_iq.toml core_1g
 | tt, 1.62 V, 125 C | 0.0735 | 393.84 | 40.452 |
 
 They agree with the figures in mullion-iq, section Results (0.03° at tt, 400 mV and 390 mV at 1.62 V).
+
+## Detector cells
+
+The new design of the detector cells changes these devices:
+
+- squarer: the replica (MR1, MR2, MP7, MP8), the fixed Iref (MP9) and the diode MN5 are removed. MN6 is now a current memory. Its gate (mg) is held on CM and joined to the output through the store switch MS1, MS2 while store is high, so it stores the core current during the reset slot and subtracts it in the four integrating slots. MS3 and MS4 invert store for the PMOS half.
+- integrator: the Cf halves CF1 and CF2 are 0.5 pF, RZ is 3 k (L = 2.04), and the dump switch MW13, MW14 is driven by dmp and dmpb from a NAND of hold and rstb and an inverter (MLP13 to MLN15).
+- comparator: M12 resets the StrongARM tail to vdd while clk is low.
+
+| Cell | Devices | Sheet |
+|---|---|---|
+| squarer | 29 | bias and cascode gates on the left, the square-law core with its bias stack in the middle, then the output mirror, the cascodes over the memory MN6, and the store switch with CM and its inverter |
+| integrator | 68 | upper band: bias, Miller OTA, the switch network (hold and dump from in, reset, the Cf bridge drawn as an H between vg and out, sample with CS) and the dump follower. Lower band: the control inverters, the dump NAND and the non-overlap generator |
+| comparator | 35 | upper band: the StrongARM stack (tail, input pair, NMOS and PMOS latch, precharge at the top), the tail reset M12 and the track and hold on inn. Lower band: the clock delay, the SR latch and the output buffer |
+
+These sheets add a few conventions to the ones above:
+
+- A transmission gate is drawn as its NMOS and PMOS side by side, with the drains joined above and the sources below. The PMOS symbol is turned so that its drain sits where the netlist has it. In the upper half of the Cf bridge the drain is at the bottom, so the NMOS is mirrored vertically there.
+- The control nets leave the logic band by lab_pin, as the decoded selects do in the combiner. These are rst, rstb, hold, holdb, smp, smpb, cf, dmp, dmpb, p0, p0b, p1 and p1b in the integrator, and clk, strobe, strobeb, o1, o2, q and qb in the comparator. The logic band has its own vdd and vss rails, named by lab_pin.
+- In the squarer, nb, ibs, vcp, vcn and store reach the far devices (MN2, MN3, MP3, MP6, MN7 and MS1) by lab_pin.
+- Nets that carry a lab_pin keep their name, for example nb, clk and p0. The other internal nets get xschem's default names.
+- None of the three cells has parallel units, so there are no instance arrays.
+
+Wires cross without joining where the x line of the squarer core passes the drains of MC2 and MC5, where MP3 feeds x across the o line, in the cross-coupled latch of the StrongARM, where the integrator's nb line to MO7 passes the source of MO1, and at the second input of each NOR gate.
+
+Each cell was netlisted with `make build/xschem/CELL.spice` and compared with the netlist of its new design, kept in /work/detector_cells:
+
+    netgen -batch lvs "/work/detector_cells/CELL.spice CELL" "build/xschem/CELL.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+Every comparison ended with the same lines:
+
+    Final result: 
+    Circuits match uniquely.
+    .
+    Logging to file "comp.out" disabled
+    LVS Done.
+
+| Cell | Devices (netgen) | Nets |
+|---|---|---|
+| squarer | 29 | 17 |
+| integrator | 68 | 38 |
+| comparator | 35 | 21 |
+
+comp.out reports no property errors for any of the three cells. The parameters that the kit's setup drops (nf, ad, as, pd, ps and MF) were checked by comparing the device lines of both netlists instance by instance, model and every parameter included. They are equal for all three cells. The .subckt lines keep the port order of the new design.
+
+The detector and the integrator loop were simulated from the new sheets with `signoff sim signoff/mullion_iq.toml detector --corner tt --samples 0` and `signoff sim signoff/mullion_iq.toml stability --corner tt`. These are schematic figures at tt.
+
+| Bench | Figure | Value |
+|---|---|---|
+| detector | sign_ok | 1 |
+| detector | margin_mv | 23.259 |
+| detector | residual_mv | 1.4599 |
+| stability | phase_margin_deg | 103.4 |
+| stability | pm_integrate_deg | 103.4 |
+| stability | pm_reset_deg | 111.41 |

@@ -89,6 +89,21 @@ meas ac ph_rst find tph at=fu_rst
 
 let pm_integrate_deg = 180 + ac2.ph_int
 let pm_reset_deg = 180 + ph_rst
+
+* The continuous phase can start a turn away from zero, so a margin is brought into -180..180
+* before it is judged. A loop with positive feedback at crossover then reads negative.
+if pm_integrate_deg > 180
+  let pm_integrate_deg = pm_integrate_deg - 360
+end
+if pm_integrate_deg < -180
+  let pm_integrate_deg = pm_integrate_deg + 360
+end
+if pm_reset_deg > 180
+  let pm_reset_deg = pm_reset_deg - 360
+end
+if pm_reset_deg < -180
+  let pm_reset_deg = pm_reset_deg + 360
+end
 let phase_margin_deg = min(pm_integrate_deg, pm_reset_deg)
 let funity_integrate_mhz = ac2.fu_int/1e6
 let funity_reset_mhz = fu_rst/1e6

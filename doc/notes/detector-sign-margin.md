@@ -18,3 +18,20 @@ Two changes should close the row:
 The row has not been run at -40 C with mismatch. Nominal runs pass at tt and at ss, -40 C and 125 C.
 
 The whole `signoff run signoff/mullion_iq.toml` made with this design gave 30 of 30 at -40 C and 27 of 30 at 125 C (samples 17, 22 and 23 wrong, each on the Q-stronger decision). Over the 30 samples at 125 C the equal-input residual was -3.3 to -1.0 mV and the Q-stronger difference 2.5 to 5.9 mV; at -40 C they were -2.3 to +0.9 mV and 3.2 to 9.0 mV.
+
+## Second attempt: current memory, tail reset and Cf of 1 pF
+
+The changes are described in the note "Current memory in the squarer". The detector testbench now takes its three currents, vref and vbmux from the bias cell, fed from the 10 uA reference as in the IP, and prints margin_mv, the lesser of the two decisions' integrator differences in the right direction.
+
+Scratch runs of the testbench with the new cells and the 2 k zero resistor (`signoff sim` of the detector bench with `--samples 30`, 30 fixed seeds each, schematic):
+
+| Condition (1.62 V) | Right | margin_mv | Residual, equal (mV) |
+|---|---|---|---|
+| ss, -40 C | 30 of 30 | 4.2 to 22.0 | -2.0 to +2.4 |
+| ss, 125 C | 30 of 30 | 9.9 to 17.2 | -0.9 to +2.0 |
+| ff, -40 C | 30 of 30 | 19.5 to 35.3 | -1.7 to +6.8 |
+| ff, 125 C | 30 of 30 | 11.0 to 16.8 | -2.5 to +2.1 |
+
+The resistor was then raised to 3 k for the phase margin at ff, which leaves the decisions alone. The figures of the finished cells are those of `signoff run signoff/mullion_iq.toml` (rows detector_sign and detector_sign_fast_hot).
+
+At ss, -40 C the margin spreads more than at 125 C, because the gain of the squarer itself moves with mismatch there: both decisions' differences scale together, from about 10 mV (sample 6) to about 22 mV (sample 28). The least margin of the 30 samples, 4.2 mV, is above the comparator offset of about 3 mV seen in the first attempt, and every decision was right, but this corner keeps the least room.

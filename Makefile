@@ -68,3 +68,43 @@ plots: build/python.stamp
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# One run of each block's shortest bench where the ranges cross. The first crossing is the locked ff at
+# low supply, and the other two mix the transistors of one extreme with the passives of the other, from
+# corners of their own in benches/crossings.toml. Each run has its own folder, so that one bench can be
+# run again alone (make crossings CROSSING_BENCHES=detector) and the note is written from every folder.
+CROSSING_CONFIG := benches/crossings.toml
+CROSSINGS := ff_hot ss_low_rc_hot ff_high_rc_cold
+CROSSING_BLOCKS := core_1g core_ac stability detector loop_433
+CROSSING_BENCHES ?= $(CROSSING_BLOCKS)
+CROSSING_CORES ?= 3
+crossing_ff_hot := --corner ff --at temp=125 --at vdd=1.62
+crossing_ss_low_rc_hot := --corner ss_low_rc --at temp=125 --at vdd=1.62
+crossing_ff_high_rc_cold := --corner ff_high_rc --at temp=-40 --at vdd=1.62
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/$(crossing)/%.log))
+
+.PHONY: crossings loop-seeds $(CROSSING_RUNS)
+
+crossings: all
+	$(MAKE) --no-print-directory -j$(CROSSING_CORES) $(CROSSING_RUNS)
+	$(PYTHON) tools/record_crossings.py build/crossings doc/notes/crossings.md \
+		--crossings $(CROSSINGS) --benches $(CROSSING_BLOCKS)
+
+# --at pins temp and vdd, which also folds the swing row's own temperatures into the one run.
+# signoff's exit code only goes into the log, because a missed row is a result: the record judges every figure.
+# The old folder is removed first, since a configuration that can't be read leaves it as it was.
+$(CROSSING_RUNS): build/crossings/%.log:
+	@rm -rf build/crossings/$* && mkdir -p $(dir $@)
+	signoff sim $(CROSSING_CONFIG) $(notdir $*) $(crossing_$(patsubst %/,%,$(dir $*))) --samples 0 -j 1 \
+		--out build/crossings/$* > $@ 2>&1; echo "signoff exit code $$?" >> $@
+
+# LOOP SEEDS
+# loop_868 at tt over five mismatch samples. Its rows add one run without mismatch, which the note keeps.
+LOOP_SEEDS := 5
+
+loop-seeds: all
+	@rm -rf build/loop-seeds
+	signoff sim $(CONFIG) loop_868 --corner tt --samples $(LOOP_SEEDS) -j $(CROSSING_CORES) \
+		--out build/loop-seeds > build/loop-seeds.log 2>&1; echo "signoff exit code $$?" >> build/loop-seeds.log
+	$(PYTHON) tools/record_loop_seeds.py build/loop-seeds doc/notes/loop-seeds.md --samples $(LOOP_SEEDS)

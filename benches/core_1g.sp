@@ -1,6 +1,11 @@
-mullion-iq core at 1.0 GHz: best code by AC, then phase and swing by transient
+mullion-iq core at the LO frequency flo, 1.0 GHz unless set: best code by AC, then phase and swing by transient
 .include ../spice/iq_core.spice
 .include mixer_load.spice
+.param flo=1e9
+.csparam flo={flo}
+
+* Same figures as Sparse to the printed digits in about 60 % of the time. The deck has no .noise, which KLU breaks.
+.option klu
 
 * SUPPLIES
 * The core and the bias cell have their own rails so that each one's power can be read.
@@ -13,8 +18,8 @@ vchip chip 0 {vdd}
 iref chip ibias 10u
 
 * LO, 1.0 V PEAK DIFFERENTIAL BEHIND 100 OHM
-vlop lo_sp 0 dc 0 ac 0.5 sin(0 0.5 1g)
-vlon lo_sn 0 dc 0 ac 0.5 180 sin(0 -0.5 1g)
+vlop lo_sp 0 dc 0 ac 0.5 sin(0 0.5 {flo})
+vlon lo_sn 0 dc 0 ac 0.5 180 sin(0 -0.5 {flo})
 rlop lo_sp lo_p 50
 rlon lo_sn lo_n 50
 
@@ -64,7 +69,7 @@ print power_core_mw power_bias_mw
 destroy
 
 * AC SWEEP OF ALL CODES
-let sweep_freq = 1e9
+let sweep_freq = flo
 set ip = ip in = in qp = qp qn = qn
 .include sweep_codes.ctl
 

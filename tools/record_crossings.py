@@ -23,6 +23,8 @@ FIGURES = [
     ("core_ac", "ac_phase_error_deg", "worst quadrature error by AC, 64 codes (deg)", 2),
     ("stability", "phase_margin_deg", "integrator phase margin (deg)", 1),
     ("detector", "sign_ok", "sign right in both decisions", 0),
+    ("detector", "delta_mv", "difference, I 0.2 dB stronger (mV)", 2),
+    ("detector", "delta2_mv", "difference, Q 0.2 dB stronger (mV)", 2),
     ("detector", "residual_mv", "equal-input residual (mV)", 2),
     ("loop_433", "irr_db", "image rejection at 433 MHz (dB)", 1),
     ("loop_433", "settle_us", "calibration time (us)", 2),

@@ -1,0 +1,123 @@
+# Crossings of the ranges
+
+The locked corners move transistors and passives together: ss has slow devices with high res and cap at -40 C, and ff has fast devices with low res and cap at 125 C. The trim range and the phase budget of the core depend on how far the RC product and the switch Ron move apart, and that is largest where the ranges cross. We therefore run each block's shortest bench once more at three crossings, all at 1.62 V:
+
+| Crossing | Transistors | Res and cap | Temperature |
+|---|---|---|---|
+| ff_hot | ff | low | 125 C |
+| ss_low_rc_hot | ss | low | 125 C |
+| ff_high_rc_cold | ff | high | -40 C |
+
+Every figure in this note comes from the schematic (xschem leaf cells and SPICE upper levels with the estimated wire loads inside iq_core as they stand) simulated by signoff in ngspice. None comes from an extracted layout.
+
+## Runs
+
+`make crossings` runs core_1g, core_ac, stability, detector (no mismatch) and loop_433 once at each crossing, three runs at a time, and then writes the results below with tools/record_crossings.py. The first crossing is the locked ff corner at low supply. The other two pair transistors and passives in a way that no locked corner does, so benches/crossings.toml includes signoff/mullion_iq.toml and adds the corners ss_low_rc and ff_high_rc. It is kept out of signoff/ because CI runs every configuration there in full. Each run is made with `--samples 0 --at temp=T --at vdd=1.62`, which leaves out the detector's mismatch row and folds the temperatures of the swing row into the one run.
+
+Every run has its own folder under build/crossings/, so one bench can be run again alone (`make crossings CROSSING_BENCHES=detector`) and the note is then written from the newest folder of each bench. The script reads the transistor, res and cap corners, the supply and the temperature from each run's deck, checks that ngspice analysed at that temperature, and judges each figure against its row of the specification. A bench that was not run or printed no figure is listed below the table, and the target then fails.
+
+The balance code must lie between 1 and 62, so that the search has a code on either side of balance. At 1.0 GHz it is the balance_code that core_1g prints. At 0.40 GHz it is interpolated linearly between the two codes whose core_ac balance frequencies enclose 400 MHz.
+
+## Results
+
+<!-- crossings begin -->
+| Crossing | Models and conditions in the decks |
+|---|---|
+| ff_hot | ff, res low, cap low, 1.62 V, 125 C |
+| ss_low_rc_hot | ss, res low, cap low, 1.62 V, 125 C |
+| ff_high_rc_cold | ff, res high, cap high, 1.62 V, -40 C |
+
+| Bench | Figure | Limit | ff_hot | ss_low_rc_hot | ff_high_rc_cold |
+|---|---|---|---|---|---|
+| core_1g | phase error at 1.0 GHz (deg) | ≤ 2 | 0.156 | 0.009 | 0.084 |
+| core_1g | least swing at 1.0 GHz (mV) | ≥ 250 | 398 | 377 | 417 |
+| core_1g | balance code at 1.0 GHz | 1 to 62 | 28.64 | 26.62 | 50.82 |
+| core_ac | balance code at 0.40 GHz | 1 to 62 | 4.24 | 3.29 | 13.26 |
+| core_ac | worst quadrature error by AC, 64 codes (deg) |  | 0.44 | 0.73 | 0.38 |
+| stability | integrator phase margin (deg) | ≥ 60 | 63.5 | 65.1 | 88.0 |
+| detector | sign right in both decisions | ≥ 1 | 1 | 1 | 1 |
+| detector | difference, I 0.2 dB stronger (mV) |  | -6.78 | -5.22 | -11.86 |
+| detector | difference, Q 0.2 dB stronger (mV) |  | 3.55 | 2.81 | 10.78 |
+| detector | equal-input residual (mV) |  | -3.04 | -3.14 | -0.33 |
+| loop_433 | image rejection at 433 MHz (dB) | ≥ 28 | not run | not run | not run |
+| loop_433 | calibration time (us) | ≤ 3 | not run | not run | not run |
+| loop_433 | final code |  | not run | not run | not run |
+| loop_433 | best code by AC |  | not run | not run | not run |
+
+Missed, failed or not run:
+
+- ff_hot: loop_433 was not run
+- ss_low_rc_hot: loop_433 was not run
+- ff_high_rc_cold: loop_433 was not run
+<!-- crossings end -->
+
+The table above was made by these commands:
+
+| Part | Command |
+|---|---|
+| core_1g, core_ac and stability | `make crossings CROSSING_BENCHES="core_1g core_ac stability"` |
+| detector | `make crossings CROSSING_BENCHES=detector` |
+| loop_433 at ss_low_rc_hot | `make build/crossings/ss_low_rc_hot/loop_433.log CROSSING_BENCHES=loop_433`, then the record line of the crossings target |
+
+The detector and loop_433 runs must be made again with the detector as it is being changed. loop_433 takes 10 to 15 minutes a run, so it was run at one crossing only.
+
+Every core and stability figure is inside its limit. The phase margin at ff_hot is the closest to its row, at 63.5 against 60 degrees. The detector decides right at all three crossings, but at the two hot crossings the equal-input residual (-3.0 and -3.1 mV) is about as large as the Q-stronger difference that is left (3.6 and 2.8 mV), as at ss, 125 C in the note "Sign test at ss, 125 C".
+
+## Balance codes
+
+The design review (row 6) asks for room in the trim range at both band edges. The crossings lie inside the codes of the locked corners:
+
+| Condition | At 1.0 GHz (core_1g) | At 0.40 GHz (core_ac) |
+|---|---|---|
+| ff, res and cap low, 1.62 V, 125 C (ff_hot) | 28.64 | 4.24 |
+| ss, res and cap low, 1.62 V, 125 C (ss_low_rc_hot) | 26.62 | 3.29 |
+| ff, res and cap high, 1.62 V, -40 C (ff_high_rc_cold) | 50.82 | 13.26 |
+| ss, res and cap high, 1.62 V, 125 C | 53.45 | |
+| ff, res and cap low, 1.98 V, -40 C | | 2.88 |
+
+The last two rows are the extremes of the review. The ss row at 125 C comes from the run of the next section. The ff row at -40 C was made by `signoff sim signoff/mullion_iq.toml core_ac --corner ff --at temp=-40 -j 1 --out build/finding6_cold`, where code 2 balances at 375.9 MHz and code 3 at 403.2 MHz, and the code at 0.40 GHz was read with the same interpolation. The highest code at 1.0 GHz is then 53.45 and the lowest at 0.40 GHz is 2.88, both inside 1 to 62.
+
+## Phase error at 125 C and 1.62 V
+
+The design review (row 7) expected the switch Ron to raise the phase error most at hot and low supply. `signoff sim signoff/mullion_iq.toml core_1g --corner ff,ss --samples 0 --at temp=125 --at vdd=1.62 -j 2 --out build/finding7` gives:
+
+| Corner at 1.62 V, 125 C | Phase error (deg) | Least swing (mV) | Best code | Balance code |
+|---|---|---|---|---|
+| ff, res and cap low | 0.156 | 397.8 | 29 | 28.64 |
+| ss, res and cap high | 0.334 | 390.0 | 53 | 53.45 |
+
+Both are far inside the 2.0 degree row. The ff figure is the one of the crossing ff_hot, and the layout term is still to come.
+
+## Phase at 868 MHz
+
+core_1g takes the LO frequency as the parameter flo, 1.0 GHz unless set. It sets the LO sources, the AC sweep of the codes and the sine fit, whose post script reads it as SIGNOFF_FLO. The sine fit needs 20 periods in the 30 ns window, so the bench serves down to about 670 MHz. At 1.0 GHz every figure is unchanged.
+
+`signoff sim signoff/mullion_iq.toml core_1g --corner tt --samples 0 --at flo=868e6 --at temp=27 --at vdd=1.8 -j 1 --out build/finding8` gives at tt and 868 MHz:
+
+| Figure | Value |
+|---|---|
+| Best code by AC | 31 |
+| Balance code | 30.54 |
+| Phase error | 0.117 deg |
+| Amplitude mismatch at the best code | -0.088 dB |
+| Image rejection at the best code | 45.7 dB |
+| Least swing | 410.5 mV |
+
+The best code matches the final code of loop_868 at tt (31). The phase error is well inside the 0.7 degrees that 40 dB needs at 868 MHz (design review, row 8). It is higher than at 1.0 GHz (0.032 degrees at code 37) because the quadrature at balance moves with the code. The AC run of all codes at tt (`signoff sim signoff/mullion_iq.toml core_ac --corner tt`) balances code 31 at 877 MHz with 89.88 degrees and code 37 at 1.000 GHz with 89.98 degrees.
+
+## Mismatch of the core at tt
+
+The untrimmed phase error of the core comes from the mismatch between its I and Q branches. The project row phase_error_1g_mismatch holds core_1g's phase error at 1.0 GHz to 2.0 degrees over 40 mismatch samples at tt, from the seeds 1 to 40. In `signoff run` such a row gets runs of its own, drawn from the kit's tt_mm models, and shares none with the rows of core_1g that have no samples. core_1g therefore runs 45 times: 40 samples, and tt, ss, ff and the two swing points without mismatch. `signoff sim signoff/mullion_iq.toml core_1g --corner tt` now runs the samples too, and `--samples 0` leaves them out.
+
+`signoff sim signoff/mullion_iq.toml core_1g --corner tt -j 3` gave over the 40 samples:
+
+| Figure | Without mismatch | Least | Greatest | Mean |
+|---|---|---|---|---|
+| Phase error (deg) | 0.032 | 0.004 | 0.293 (seed 32) | 0.093 |
+| Balance code | 37.01 | 36.84 | 37.15 | |
+| Least swing (mV) | 404.9 | 397.9 | 409.2 | |
+| Core power (mW) | 4.12 | 3.44 | 5.11 | 4.09 |
+
+The standard deviation of the phase error magnitude is 0.084 degrees, so the row holds with a wide margin on the schematic.
+
+The transient takes nearly all of a core_1g run. The deck now uses KLU, which brought one run from 41 s to 25 s alone on this machine, and every figure that core_1g and its post script print was identical to the last digit at tt, ss, ff and both swing points (the waveforms differ by at most 1e-11 V). The saved vectors were already only the four outputs and two supply currents. A mismatch sample used 34 s of CPU on average, so the 40 samples take about 3 minutes on 8 cores.

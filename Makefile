@@ -70,10 +70,9 @@ clean:
 	rm -rf build
 
 # CROSSINGS
-# One run of each block's shortest bench where the ranges cross. The first crossing is the locked ff at
-# low supply, and the other two mix the transistors of one extreme with the passives of the other, from
-# corners of their own in benches/crossings.toml. Each run has its own folder, so that one bench can be
-# run again alone (make crossings CROSSING_BENCHES=detector) and the note is written from every folder.
+# The two corners that pair the transistors of one extreme with the passives of the other are in
+# benches/crossings.toml. Each run has its own folder, so that one bench can be run again alone
+# (make crossings CROSSING_BENCHES=detector) and the note is still written from every folder.
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ff_hot ss_low_rc_hot ff_high_rc_cold
 CROSSING_BLOCKS := core_1g core_ac stability detector loop_433
@@ -92,7 +91,7 @@ crossings: all
 		--crossings $(CROSSINGS) --benches $(CROSSING_BLOCKS)
 
 # --at pins temp and vdd, which also folds the swing row's own temperatures into the one run.
-# signoff's exit code only goes into the log, because a missed row is a result: the record judges every figure.
+# signoff's exit code only goes into the log. A missed row is a result, and the record judges every figure.
 # The old folder is removed first, since a configuration that can't be read leaves it as it was.
 $(CROSSING_RUNS): build/crossings/%.log:
 	@rm -rf build/crossings/$* && mkdir -p $(dir $@)

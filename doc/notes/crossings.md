@@ -39,15 +39,14 @@ The balance code must lie between 1 and 62, so that the search has a code on eit
 | detector | difference, I 0.2 dB stronger (mV) |  | -6.78 | -5.22 | -11.86 |
 | detector | difference, Q 0.2 dB stronger (mV) |  | 3.55 | 2.81 | 10.78 |
 | detector | equal-input residual (mV) |  | -3.04 | -3.14 | -0.33 |
-| loop_433 | image rejection at 433 MHz (dB) | ≥ 28 | not run | not run | not run |
-| loop_433 | calibration time (us) | ≤ 3 | not run | not run | not run |
-| loop_433 | final code |  | not run | not run | not run |
-| loop_433 | best code by AC |  | not run | not run | not run |
+| loop_433 | image rejection at 433 MHz (dB) | ≥ 28 | not run | 40.1 | not run |
+| loop_433 | calibration time (us) | ≤ 3 | not run | 1.86 | not run |
+| loop_433 | final code |  | not run | 5 | not run |
+| loop_433 | best code by AC |  | not run | 5 | not run |
 
 Missed, failed or not run:
 
 - ff_hot: loop_433 was not run
-- ss_low_rc_hot: loop_433 was not run
 - ff_high_rc_cold: loop_433 was not run
 <!-- crossings end -->
 
@@ -57,11 +56,12 @@ The table above was made by these commands:
 |---|---|
 | core_1g, core_ac and stability | `make crossings CROSSING_BENCHES="core_1g core_ac stability"` |
 | detector | `make crossings CROSSING_BENCHES=detector` |
-| loop_433 at ss_low_rc_hot | `make build/crossings/ss_low_rc_hot/loop_433.log CROSSING_BENCHES=loop_433`, then the record line of the crossings target |
+| loop_433 at ss_low_rc_hot | `make build/crossings/ss_low_rc_hot/loop_433.log CROSSING_BENCHES=loop_433` |
+| the table, after each of the above | `python3 tools/record_crossings.py build/crossings doc/notes/crossings.md --crossings ff_hot ss_low_rc_hot ff_high_rc_cold --benches core_1g core_ac stability detector loop_433` |
 
-The detector and loop_433 runs must be made again with the detector as it is being changed. loop_433 takes 10 to 15 minutes a run, so it was run at one crossing only.
+The detector and loop_433 runs must be made again with the detector as it is being changed. loop_433 took 16 minutes here, so it was run at one crossing only, and it is not run yet at ff_hot and ff_high_rc_cold.
 
-Every core and stability figure is inside its limit. The phase margin at ff_hot is the closest to its row, at 63.5 against 60 degrees. The detector decides right at all three crossings, but at the two hot crossings the equal-input residual (-3.0 and -3.1 mV) is about as large as the Q-stronger difference that is left (3.6 and 2.8 mV), as at ss, 125 C in the note "Sign test at ss, 125 C".
+Every core and stability figure is inside its limit. The phase margin at ff_hot is the closest to its row, at 63.5 against 60 degrees. The detector decides right at all three crossings, but at the two hot crossings the equal-input residual (-3.0 and -3.1 mV) is about as large as the Q-stronger difference that is left (3.6 and 2.8 mV), as at ss, 125 C in the note "Sign test at ss, 125 C". At ss_low_rc_hot the loop at 433 MHz ends on code 5, the best code by AC, with 40.1 dB of image rejection.
 
 ## Balance codes
 

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The locked corners move transistors and passives together: ss has slow devices with high res and cap at -40 C, and ff has fast devices with low res and cap at 125 C. The trim range and the phase budget of the core depend on how far the RC product and the switch Ron move apart, and that is largest where the ranges cross. We therefore run each block's shortest bench once more at three crossings, all at 1.62 V:
+The locked corners move transistors and passives together. At ss the devices are slow and res and cap high at -40 C, and at ff the devices are fast and res and cap low at 125 C. The trim range and the phase budget of the core depend on how far the RC product and the switch Ron move apart, which is furthest where the ranges cross. We therefore run each block's shortest bench once more at three crossings, all at 1.62 V:
 
 | Crossing | Transistors | Res and cap | Temperature |
 |---|---|---|---|

@@ -1,0 +1,406 @@
+# iq_core: RC-CR network, trim banks and source followers, drawn from the kit's device generators
+
+# PRIMITIVES
+# The p half is drawn at negative x; side -1 mirrors every shape and device into the n half.
+set side 1
+
+proc um {value} {format "%.3fum" $value}
+
+proc rect {layer x0 y0 x1 y1} {
+    set a [expr {$::side * $x0}]
+    set b [expr {$::side * $x1}]
+    box [um [expr {min($a, $b)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($a, $b)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc mcon {x y} {
+    pad locali $x $y 0.33 0.33
+    pad metal1 $x $y 0.35 0.35
+    pad mcon $x $y 0.17 0.17
+}
+
+proc via1 {x y} {
+    pad metal1 $x $y 0.26 0.32
+    pad metal2 $x $y 0.32 0.26
+    pad via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    pad metal2 $x $y 0.37 0.28
+    pad metal3 $x $y 0.33 0.33
+    pad via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    pad metal3 $x $y 0.38 0.32
+    pad metal4 $x $y 0.34 0.34
+    pad via3 $x $y 0.32 0.32
+}
+
+# DEVICES
+# Each generator is called once per size, and its cell is then placed by name.
+proc device {name args} {
+    set key "$name $args"
+    if {![info exists ::defs($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::$name scratch {*}$args
+        set ::defs($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return $::defs($key)
+}
+
+proc place {def x y} {
+    box position [um [expr {$::side * $x}]] [um $y]
+    if {$::side < 0} {
+        getcell $def h child 0 0
+    } else {
+        getcell $def child 0 0
+    }
+    select clear
+}
+
+# BUS
+# Every net runs on a vertical metal 3 line beside the devices, reached by metal 2 (or metal 4 from
+# the capacitors) at a height of its own, so no two horizontal wires share a height.
+proc hook {net x y} {
+    set bx $::busx($net)
+    rect metal2 $x [expr {$y - 0.13}] $bx [expr {$y + 0.13}]
+    via2 $bx $y
+    lappend ::busy($::side,$net) $y
+}
+
+proc hook4 {net x y} {
+    set bx $::busx($net)
+    rect metal4 $x [expr {$y - 0.25}] $bx [expr {$y + 0.25}]
+    via3 $bx $y
+    lappend ::busy($::side,$net) $y
+}
+
+# far end of a strap, seen from the net's line
+proc far {net xs} {
+    set bx $::busx($net)
+    set best [lindex $xs 0]
+    foreach x $xs {
+        if {abs($x - $bx) > abs($best - $bx)} {set best $x}
+    }
+    return $best
+}
+
+# MIM CAPACITOR
+# The top plate leaves over the top edge, the bottom plate from the strip on the bus side.
+proc cap {w ny x y top bottom} {
+    place [device sky130_fd_pr__cap_mim_m3_1 w $w l $w ny $ny] $x $y
+    set half [expr {$ny == 1 ? $w / 2.0 + 0.2 : $ny * ($w + 1.6) / 2.0}]
+    set yt [expr {$y + $half + 0.8}]
+    rect metal4 [expr {$x - 0.99}] [expr {$y + $half - 1.0}] [expr {$x - 0.47}] [expr {$yt + 0.25}]
+    hook4 $top [expr {$x - 0.99}] $yt
+    hook4 $bottom [expr {$x + $w / 2.0 + 0.67}] $y
+}
+
+# NFET
+# Even diffusion strips are net_a, odd ones net_b; net "center" runs to the axis to meet its mirror.
+proc nfet {width l nf x y net_a net_b gate} {
+    set fw [expr {round(100.0 * $width / $nf) / 100.0}]
+    place [device sky130_fd_pr__nfet_01v8 w $fw l $l nf $nf] $x $y
+    set pitch [expr {($nf > 1 && $l < 0.3) ? 0.48 : $l + 0.29}]
+    set h [expr {$fw / 2.0}]
+    set x0 [expr {$x - $nf * $pitch / 2.0}]
+    set xn [expr {$x + $nf * $pitch / 2.0}]
+
+    # gate rails
+    set gl [expr {$x0 + $pitch / 2.0 - 0.23}]
+    rect metal1 $gl [expr {$y + $h + 0.16}] [expr {$xn + 1.0}] [expr {$y + $h + 0.39}]
+    rect metal1 $gl [expr {$y - $h - 0.39}] [expr {$xn + 1.0}] [expr {$y - $h - 0.16}]
+    rect metal1 [expr {$xn + 0.7}] [expr {$y - $h - 0.39}] [expr {$xn + 1.0}] [expr {$y + $h + 0.5}]
+    via1 [expr {$xn + 0.85}] [expr {$y + $h + 0.33}]
+    hook $gate [expr {$xn + 0.85}] [expr {$y + $h + 0.33}]
+
+    # source and drain straps
+    set even {}
+    set odd {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$x0 + $k * $pitch}]
+        if {$k % 2 == 0} {
+            via1 $xk [expr {$y - $h + 0.16}]
+            lappend even $xk
+        } else {
+            via1 $xk [expr {$y + $h - 0.16}]
+            lappend odd $xk
+        }
+    }
+    foreach net [list $net_a $net_b] xs [list $even $odd] ys [list [expr {$y - $h + 0.16}] [expr {$y + $h - 0.16}]] {
+        if {$net eq "center"} {
+            rect metal2 [lindex $xs 0] [expr {$ys - 0.13}] 0 [expr {$ys + 0.13}]
+        } else {
+            hook $net [far $net $xs] $ys
+        }
+    }
+
+    # guard ring tie
+    set tx [expr {$x0 - 0.57}]
+    set ty [expr {$y + $h + 0.785}]
+    mcon $tx $ty
+    via1 $tx $ty
+    hook vss $tx $ty
+}
+
+# RESISTOR ROW
+# One generator array per row. A unit is {top bottom}: a net, a link ".name" to its neighbour's
+# same end, or "-" for a dummy, whose ends are tied to the guard ring.
+proc ends {units col} {
+    set nets {}
+    foreach unit $units {
+        set net [lindex $unit $col]
+        if {[string match {[a-z]*} $net] && [lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    return [order $nets]
+}
+
+# Tracks of I nets and of Q nets are kept apart by a grounded track, because any coupling
+# between the two channels shows up as phase error.
+proc order {nets} {
+    set first {}
+    set second {}
+    foreach net $nets {
+        switch -regexp -- $net {
+            {^vss$} {}
+            {^g?i$} {set first [linsert $first 0 $net]}
+            {^g?q$} {set second [linsert $second 0 $net]}
+            {^(q|vcm)} {lappend second $net}
+            default {lappend first $net}
+        }
+    }
+    if {[llength $first] && [llength $second] || [lsearch $nets vss] >= 0} {
+        return [concat $first vss [lreverse $second]]
+    }
+    return [concat $first $second]
+}
+
+proc resrow {l units} {
+    set n [llength $units]
+    set top [ends $units 0]
+    set bottom [ends [concat $units {{vss vss}}] 1]
+    set y [expr {$::cursor - $l / 2.0 - 3.5 - 0.8 * [llength $top]}]
+    set x [expr {$::edge - $n * 0.415 - 1.0}]
+    place [device sky130_fd_pr__res_high_po_0p35 l $l nx $n] $x $y
+    set xs {}
+    for {set k 0} {$k < $n} {incr k} {lappend xs [expr {$x + ($k - ($n - 1) / 2.0) * 0.83}]}
+
+    foreach end {1 -1} col {0 1} nets [list $top $bottom] {
+        set reach {}
+        for {set k 0} {$k < $n} {incr k} {
+            set net [lindex $units $k $col]
+            set xk [lindex $xs $k]
+            if {$net eq "-"} {
+                set dx [expr {$k == 0 ? -0.74 : 0.74}]
+                rect locali [expr {$xk + $dx}] [expr {$y + $end * ($l / 2.0 + 0.3)}] $xk [expr {$y + $end * ($l / 2.0 + 1.5)}]
+            } elseif {[string index $net 0] eq "."} {
+                if {$k + 1 < $n && [lindex $units [expr {$k + 1}] $col] eq $net} {
+                    rect metal1 [expr {$xk - 0.125}] [expr {$y + $end * ($l / 2.0 + 0.8)}] \
+                        [expr {[lindex $xs [expr {$k + 1}]] + 0.125}] [expr {$y + $end * ($l / 2.0 + 1.2)}]
+                }
+            } else {
+                set track [expr {$y + $end * ($l / 2.0 + 3.3 + 0.8 * [lsearch $nets $net])}]
+                rect metal1 [expr {$xk - 0.125}] [expr {$y + $end * ($l / 2.0 + 1.9)}] \
+                    [expr {$xk + 0.125}] [expr {$track + $end * 0.16}]
+                via1 $xk $track
+                dict lappend reach $net $xk
+            }
+        }
+        if {[lsearch $nets vss] >= 0} {dict lappend reach vss [lindex $xs 0]}
+        dict for {net xn} $reach {
+            hook $net [far $net $xn] [expr {$y + $end * ($l / 2.0 + 3.3 + 0.8 * [lsearch $nets $net])}]
+        }
+    }
+
+    # guard ring tie
+    set tx [expr {[lindex $xs 0] - 0.74}]
+    mcon $tx $y
+    via1 $tx $y
+    hook vss $tx $y
+    set ::cursor [expr {$y - $l / 2.0 - 3.5 - 0.8 * [llength $bottom] - 1.0}]
+}
+
+# BANDS
+# Devices are stacked downward from the cursor, right-aligned at the edge of the bus.
+proc capband {w ny top bottom} {
+    set half [expr {$ny == 1 ? $w / 2.0 + 0.2 : $ny * ($w + 1.6) / 2.0}]
+    set y [expr {$::cursor - $half - 1.4}]
+    cap $w $ny [expr {$::edge - $w / 2.0 - 1.0}] $y $top $bottom
+    set ::cursor [expr {$y - $half - 1.5}]
+}
+
+proc fetband {width l nf net_a net_b gate {x ""}} {
+    set fw [expr {round(100.0 * $width / $nf) / 100.0}]
+    set pitch [expr {($nf > 1 && $l < 0.3) ? 0.48 : $l + 0.29}]
+    set y [expr {$::cursor - $fw / 2.0 - 1.2}]
+    if {$x eq ""} {set x [expr {$::edge - $nf * $pitch / 2.0 - 1.2}]}
+    nfet $width $l $nf $x $y $net_a $net_b $gate
+    set ::cursor [expr {$y - $fw / 2.0 - 1.5}]
+}
+
+# NET LINES
+# From the axis outward. Signal lines sit between quiet ones where they run side by side.
+set lines {vss qlegh_g qlegh qleg0_g qleg0 qleg1_g qleg1 qleg2_g qleg2 qleg3_g qleg3 qleg4_g qleg4
+    qleg5_g qleg5 half t0 t1 t2 t3 t4 t5 vbn vbsf vdd shield1 ip shield2 qp shield3 gq shield4 gi shield5
+    ileg5 igate5 ileg4 igate4 ileg3 igate3 ileg2 igate2 ileg1 igate1 ileg0 igate0 ilegh igateh
+    shield6 i shield7 q shield8 a vcm lo}
+set index 0
+foreach net $lines {
+    set busx($net) [expr {-12.0 - 0.8 * $index}]
+    incr index
+}
+set edge [expr {$busx(lo) - 2.5}]
+
+# HALF
+# The I and Q units take separate rows in the order I Q Q I, so the two banks share a centroid
+# and no I unit sits beside a Q unit. Each leg's units are split between two rows and placed
+# symmetrically about the row centre, with a dummy at each row end.
+proc unit {kind bank} {
+    set i [expr {$bank eq "i"}]
+    set node [expr {$i ? "i" : "q"}]
+    switch -- $kind {
+        base {return [list [list $node [expr {$i ? "a" : "vcm"}]]]}
+        basechain {return [list [list $node .b] [list [expr {$i ? "a" : "vcm"}] .b]]}
+        0 {return [list [list $node .0] [list ${bank}leg0 .0]]}
+        h {return [list [list $node .h3] [list .h2 .h3] [list .h2 .h1] [list ${bank}legh .h1]]}
+        default {return [list [list $node ${bank}leg$kind]]}
+    }
+}
+
+proc unitrow {bank kinds} {
+    set units [list {- -}]
+    foreach kind $kinds {
+        set units [concat $units [unit $kind $bank]]
+    }
+    lappend units {- -}
+    resrow 6.56 $units
+}
+
+proc half {} {
+    set ::cursor 0.0
+
+    # FOLLOWERS
+    fetband 24 0.15 12 ip vdd gi
+    fetband 60 0.5 60 vss ip vbn
+    fetband 24 0.15 12 qp vdd gq
+    fetband 60 0.5 60 vss qp vbn
+    resrow 49.21 {{- -} {gi vbsf} {vss vss} {gq vbsf} {- -}}
+
+    # CAPACITORS
+    capband 15.66 1 i gi
+    capband 15.66 1 i vss
+    capband 15.66 1 a q
+    capband 15.66 1 q gq
+
+    # UNIT ROWS
+    set outer {5 4 5 3 5 4 5 base}
+    set first [concat $outer {2 1 basechain 0} [lreverse $outer]]
+    set second [concat $outer {2 base h} [lreverse $outer]]
+    unitrow i $first
+    unitrow q $second
+    unitrow q $first
+    unitrow i $second
+
+    # COMMON-MODE RESISTOR AND INPUT CAPACITOR
+    resrow 9.07 {{a vcm}}
+    capband 22.21 4 lo a
+
+    # I SWITCHES
+    foreach bit {5 4 3 2 1 0 h} width {41.6 20.8 10.4 5.2 2.6 1.3 0.75} nf {12 6 3 2 1 1 1} {
+        fetband $width 0.15 $nf a ileg$bit igate$bit
+    }
+
+    # GATE RESISTORS
+    set units [list {- -}]
+    foreach bit {5 4 3 2 1 0 h} {
+        lappend units [list igate$bit [expr {$bit eq "h" ? "half" : "t$bit"}]]
+    }
+    foreach bit {h 0 1 2 3 4 5} {
+        lappend units [list qleg${bit}_g [expr {$bit eq "h" ? "half" : "t$bit"}]]
+    }
+    lappend units {- -}
+    resrow 49.21 $units
+
+    # Q SWITCHES
+    # Two in series across q_p and q_n, mirrored about the axis, so the middle node is a short strap.
+    foreach bit {5 4 3 2 1 0 h} width {41.6 20.8 10.4 5.2 2.6 1.3 0.75} nf {12 6 3 2 1 1 1} {
+        set pitch [expr {$nf > 1 ? 0.48 : 0.44}]
+        fetband $width 0.15 $nf center qleg$bit qleg${bit}_g [expr {-1.5 - $nf * $pitch / 2.0}]
+    }
+}
+
+# TOP
+load iq_core
+drc off
+half
+set bridge [expr {$cursor - 1.0}]
+set side -1
+half
+
+# SHIELDS
+# Grounded lines between the signal lines, tied to vss below the bridges.
+foreach side {1 -1} {
+    set y $bridge
+    foreach net $lines {
+        if {![string match shield* $net]} continue
+        rect metal2 $busx($net) [expr {$y - 0.13}] $busx(vss) [expr {$y + 0.13}]
+        via2 $busx($net) $y
+        via2 $busx(vss) $y
+        lappend busy($side,$net) 0.0 $y
+        lappend busy($side,vss) $y
+        set y [expr {$y - 0.8}]
+    }
+}
+set bridge [expr {$y - 0.5}]
+
+# SHARED NETS
+# Each half's line of a shared net is joined to its mirror across the axis, the follower
+# supplies above the core and the rest below it.
+proc bridge {net y} {
+    set ::side 1
+    rect metal2 $::busx($net) [expr {$y - 0.13}] [expr {-$::busx($net)}] [expr {$y + 0.13}]
+    foreach ::side {1 -1} {
+        via2 $::busx($net) $y
+        lappend ::busy($::side,$net) $y
+    }
+    set ::side 1
+}
+
+set y 1.0
+foreach net {vdd vbn vbsf} {
+    bridge $net $y
+    set y [expr {$y + 0.8}]
+}
+foreach net {vss vcm t0 t1 t2 t3 t4 t5 half} {
+    bridge $net $bridge
+    set bridge [expr {$bridge - 0.8}]
+}
+
+foreach key [array names busy] {
+    lassign [split $key ,] side net
+    set ys [lsort -real $busy($key)]
+    rect metal3 [expr {$busx($net) - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$busx($net) + 0.2}] [expr {[lindex $ys end] + 0.3}]
+}
+
+# PORTS
+set ports {vdd vdd 1 vss vss 1 vcm vcm 1 vbsf vbsf 1 vbn vbn 1 lo_p lo 1 lo_n lo -1
+    ip ip 1 in ip -1 qp qp 1 qn qp -1 t0 t0 1 t1 t1 1 t2 t2 1 t3 t3 1 t4 t4 1 t5 t5 1 half half 1}
+foreach {port net side} $ports {
+    set y [lindex [lsort -real $busy($side,$net)] 0]
+    rect metal3 [expr {$busx($net) - 0.2}] [expr {$y - 0.3}] [expr {$busx($net) + 0.2}] [expr {$y - 0.1}]
+    label $port c metal3
+    port make
+}
+set side 1
+
+select top cell
+file mkdir build/layout
+gds write build/layout/iq_core.gds
+quit -noprompt

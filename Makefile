@@ -3,8 +3,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/mullion_iq.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists schematics rtl test pytest signoff calibrate core-ac threshold plots clean
+.PHONY: all netlists schematics rtl test pytest signoff calibrate core-ac threshold plots layout layout-plot clean
 
 all: build/python.stamp netlists rtl
 
@@ -37,6 +38,19 @@ build/rtl/sequencer_cosim.so: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	cp rtl/sequencer.sv build/rtl/sequencer.v
 	cd build/rtl && ngspice -b -- vlnggen --default-language 1800-2017 sequencer_cosim.v sequencer.v > vlnggen.log 2>&1
 	@test -f $@ || { tail -20 build/rtl/vlnggen.log; exit 1; }
+
+# LAYOUT
+layout: build/layout/iq_core.gds
+
+# Magic keeps going after an error in a script, so a missing GDS is the failure.
+build/layout/iq_core.gds: layout/iq_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/iq_core.tcl > build/layout/iq_core.log 2>&1
+	@test -f $@ || { tail -20 build/layout/iq_core.log; exit 1; }
+
+layout-plot: build/layout/iq_core.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/iq_core.gds -rd png=doc/iq_core_layout.png
 
 # MAIN JOB
 calibrate: all

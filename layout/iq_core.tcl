@@ -1,5 +1,3 @@
-# iq_core: RC-CR network, trim banks and source followers, drawn from the kit's device generators
-
 # PRIMITIVES
 # The p half is drawn at negative x; side -1 mirrors every shape and device into the n half.
 set side 1
@@ -107,7 +105,7 @@ proc cap {w ny x y top bottom} {
 # Even diffusion strips are net_a, odd ones net_b; net "center" runs to the axis to meet its mirror.
 proc nfet {width l nf x y net_a net_b gate} {
     set fw [expr {round(100.0 * $width / $nf) / 100.0}]
-    place [device sky130_fd_pr__nfet_01v8 w $fw l $l nf $nf] $x $y
+    place [device sky130_fd_pr__nfet_01v8 w $fw l $l nf $nf viasrc 20 viadrn 20] $x $y
     set pitch [expr {($nf > 1 && $l < 0.3) ? 0.48 : $l + 0.29}]
     set h [expr {$fw / 2.0}]
     set x0 [expr {$x - $nf * $pitch / 2.0}]
@@ -127,9 +125,11 @@ proc nfet {width l nf x y net_a net_b gate} {
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x0 + $k * $pitch}]
         if {$k % 2 == 0} {
+            rect metal1 [expr {$xk - 0.115}] [expr {$y - $h}] [expr {$xk + 0.115}] $y
             via1 $xk [expr {$y - $h + 0.16}]
             lappend even $xk
         } else {
+            rect metal1 [expr {$xk - 0.115}] $y [expr {$xk + 0.115}] [expr {$y + $h}]
             via1 $xk [expr {$y + $h - 0.16}]
             lappend odd $xk
         }
@@ -182,10 +182,24 @@ proc order {nets} {
     return [concat $first $second]
 }
 
-proc resrow {l units} {
+# Bank rows put a grounded track between every two nets, because coupling between leg
+# nodes, or from a leg node to a, bypasses the off switches.
+proc shield {nets} {
+    set out {}
+    foreach net $nets {
+        if {$net ne "vss"} {lappend out $net vss}
+    }
+    return $out
+}
+
+proc resrow {l units {shielded 0}} {
     set n [llength $units]
     set top [ends $units 0]
     set bottom [ends [concat $units {{vss vss}}] 1]
+    if {$shielded} {
+        set top [shield $top]
+        set bottom [shield $bottom]
+    }
     set y [expr {$::cursor - $l / 2.0 - 3.5 - 0.8 * [llength $top]}]
     set x [expr {$::edge - $n * 0.415 - 1.0}]
     place [device sky130_fd_pr__res_high_po_0p35 l $l nx $n] $x $y
@@ -206,16 +220,22 @@ proc resrow {l units} {
                         [expr {[lindex $xs [expr {$k + 1}]] + 0.125}] [expr {$y + $end * ($l / 2.0 + 1.2)}]
                 }
             } else {
-                set track [expr {$y + $end * ($l / 2.0 + 3.3 + 0.8 * [lsearch $nets $net])}]
+                set track [expr {$y + $end * ($l / 2.0 + 3.3 + 0.8 * [lsearch -exact $nets $net])}]
                 rect metal1 [expr {$xk - 0.125}] [expr {$y + $end * ($l / 2.0 + 1.9)}] \
                     [expr {$xk + 0.125}] [expr {$track + $end * 0.16}]
                 via1 $xk $track
                 dict lappend reach $net $xk
             }
         }
-        if {[lsearch $nets vss] >= 0} {dict lappend reach vss [lindex $xs 0]}
-        dict for {net xn} $reach {
-            hook $net [far $net $xn] [expr {$y + $end * ($l / 2.0 + 3.3 + 0.8 * [lsearch $nets $net])}]
+        set k 0
+        foreach net $nets {
+            set track [expr {$y + $end * ($l / 2.0 + 3.3 + 0.8 * $k)}]
+            if {$net eq "vss"} {
+                hook vss [lindex $xs 0] $track
+            } else {
+                hook $net [far $net [dict get $reach $net]] $track
+            }
+            incr k
         }
     }
 
@@ -246,11 +266,16 @@ proc fetband {width l nf net_a net_b gate {x ""}} {
 }
 
 # NET LINES
-# From the axis outward. Signal lines sit between quiet ones where they run side by side.
-set lines {vss qlegh_g qlegh qleg0_g qleg0 qleg1_g qleg1 qleg2_g qleg2 qleg3_g qleg3 qleg4_g qleg4
-    qleg5_g qleg5 half t0 t1 t2 t3 t4 t5 vbn vbsf vdd shield1 ip shield2 qp shield3 gq shield4 gi shield5
-    ileg5 igate5 ileg4 igate4 ileg3 igate3 ileg2 igate2 ileg1 igate1 ileg0 igate0 ilegh igateh
-    shield6 i shield7 q shield8 a vcm lo}
+# From the axis outward. Every signal line has a grounded shield line on each side (S).
+set lines {}
+set count 0
+foreach net {vss S qlegh S qleg0 S qleg1 S qleg2 S qleg3 S qleg4 S qleg5 S
+        qlegh_g qleg0_g qleg1_g qleg2_g qleg3_g qleg4_g qleg5_g
+        igate5 igate4 igate3 igate2 igate1 igate0 igateh half t0 t1 t2 t3 t4 t5 vbn vbsf vdd
+        S ip S qp S gq S gi S ileg5 S ileg4 S ileg3 S ileg2 S ileg1 S ileg0 S ilegh S i S q S a vcm lo} {
+    if {$net eq "S"} {set net shield[incr count]}
+    lappend lines $net
+}
 set index 0
 foreach net $lines {
     set busx($net) [expr {-12.0 - 0.8 * $index}]
@@ -260,8 +285,9 @@ set edge [expr {$busx(lo) - 2.5}]
 
 # HALF
 # The I and Q units take separate rows in the order I Q Q I, so the two banks share a centroid
-# and no I unit sits beside a Q unit. Each leg's units are split between two rows and placed
-# symmetrically about the row centre, with a dummy at each row end.
+# and no I unit sits beside a Q unit. Each row is a list of legs, with a dummy at each end.
+# Two neighbouring units whose far ends lie on different leg nodes (or one on a) get a grounded
+# dummy between them, because that coupling bypasses the off switches and costs quadrature phase.
 proc unit {kind bank} {
     set i [expr {$bank eq "i"}]
     set node [expr {$i ? "i" : "q"}]
@@ -274,13 +300,23 @@ proc unit {kind bank} {
     }
 }
 
+proc safe {left right node} {
+    foreach a $left b $right {
+        if {$a ne $b && $a ne $node && $b ne $node && $a ni {- vss} && $b ni {- vss}} {return 0}
+    }
+    return 1
+}
+
 proc unitrow {bank kinds} {
+    set node [expr {$bank eq "i" ? "i" : "q"}]
     set units [list {- -}]
     foreach kind $kinds {
-        set units [concat $units [unit $kind $bank]]
+        set pairs [unit $kind $bank]
+        if {![safe [lindex $units end] [lindex $pairs 0] $node]} {lappend units {vss vss}}
+        set units [concat $units $pairs]
     }
     lappend units {- -}
-    resrow 6.56 $units
+    resrow 6.56 $units 1
 }
 
 proc half {} {
@@ -300,22 +336,25 @@ proc half {} {
     capband 15.66 1 q gq
 
     # UNIT ROWS
-    set outer {5 4 5 3 5 4 5 base}
-    set first [concat $outer {2 1 basechain 0} [lreverse $outer]]
-    set second [concat $outer {2 base h} [lreverse $outer]]
+    set first {5 5 5 5 4 4 3 base 2 1 basechain 0 base 3 4 4 5 5 5 5}
+    set second {5 5 5 5 4 4 3 2 base base base h 3 4 4 5 5 5 5}
     unitrow i $first
     unitrow q $second
     unitrow q $first
     unitrow i $second
 
+    # SWITCHES
+    # The Q bank has two switches in series across q_p and q_n, mirrored about the axis, so its
+    # middle node is a short strap.
+    foreach bit {5 4 3 2 1 0 h} width {41.6 20.8 10.4 5.2 2.6 1.3 0.75} nf {12 6 3 2 1 1 1} {
+        set pitch [expr {$nf > 1 ? 0.48 : 0.44}]
+        fetband $width 0.15 $nf center qleg$bit qleg${bit}_g [expr {-1.5 - $nf * $pitch / 2.0}]
+        fetband $width 0.15 $nf a ileg$bit igate$bit
+    }
+
     # COMMON-MODE RESISTOR AND INPUT CAPACITOR
     resrow 9.07 {{a vcm}}
     capband 22.21 4 lo a
-
-    # I SWITCHES
-    foreach bit {5 4 3 2 1 0 h} width {41.6 20.8 10.4 5.2 2.6 1.3 0.75} nf {12 6 3 2 1 1 1} {
-        fetband $width 0.15 $nf a ileg$bit igate$bit
-    }
 
     # GATE RESISTORS
     set units [list {- -}]
@@ -327,13 +366,6 @@ proc half {} {
     }
     lappend units {- -}
     resrow 49.21 $units
-
-    # Q SWITCHES
-    # Two in series across q_p and q_n, mirrored about the axis, so the middle node is a short strap.
-    foreach bit {5 4 3 2 1 0 h} width {41.6 20.8 10.4 5.2 2.6 1.3 0.75} nf {12 6 3 2 1 1 1} {
-        set pitch [expr {$nf > 1 ? 0.48 : 0.44}]
-        fetband $width 0.15 $nf center qleg$bit qleg${bit}_g [expr {-1.5 - $nf * $pitch / 2.0}]
-    }
 }
 
 # TOP

@@ -46,7 +46,7 @@ layout: build/layout/iq_core.gds
 build/layout/iq_core.gds: layout/iq_core.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	$(MAGIC) layout/iq_core.tcl > build/layout/iq_core.log 2>&1
+	$(MAGIC) layout/iq_core.tcl < /dev/null > build/layout/iq_core.log 2>&1
 	@test -f $@ || { tail -20 build/layout/iq_core.log; exit 1; }
 
 layout-plot: build/layout/iq_core.gds

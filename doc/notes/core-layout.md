@@ -41,7 +41,7 @@ The first draw put I and Q units side by side along each row and ran all bus lin
 
 ### Capacitor plates
 
-The MIM top plate is the first terminal in the netlist, and LVS holds the layout to it. The input capacitors have the top plate on lo and the bottom plate on a. The follower coupling capacitors have the bottom plate on the gate side. The series Q capacitors (XC5 and XC6, written a_p q_p) therefore have the top plate on a and the bottom plate on q, so their bottom-plate parasitic loads q_p and q_n. A draw with the bottom plate on a fails LVS against the netlist. That arrangement needs the two terminals of XC5 and XC6 exchanged in the schematic first.
+The MIM top plate is the first terminal in the netlist, and LVS holds the layout to it. The input capacitors have the top plate on lo and the bottom plate on a, and the follower coupling capacitors have the bottom plate on the gate side. The series Q capacitors (XC5 and XC6, written a_p q_p) have the top plate on a and the bottom plate on q, so their bottom-plate parasitic loads q_p and q_n. A draw with the bottom plate on a fails LVS against the netlist. That arrangement needs the two terminals of XC5 and XC6 exchanged in the schematic first.
 
 ## Checks
 

@@ -399,6 +399,22 @@ N 865 1570 1060 1570 {}
 N 1060 1570 1060 1620 {}
 N 1060 1620 1080 1620 {}
 N 1060 1620 1060 1680 {}
+N -10 -395 -10 -400 {}
+N -10 -400 5 -400 {}
+N 5 -400 110 -400 {}
+N -10 -335 -10 -330 {}
+N -10 -330 -120 -330 {}
+N -50 -365 -70 -365 {}
+N -10 -365 5 -365 {}
+N 5 -365 5 -400 {}
+N 1430 -395 1430 -400 {}
+N 1430 -400 1415 -400 {}
+N 1415 -400 1320 -400 {}
+N 1430 -335 1430 -330 {}
+N 1430 -330 1580 -330 {}
+N 1470 -365 1490 -365 {}
+N 1430 -365 1415 -365 {}
+N 1415 -365 1415 -400 {}
 C {iopin.sym} -2000 -900 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -2000 1750 0 1 {name=p2 lab=vss}
 C {ipin.sym} -600 -560 0 0 {name=p3 lab=ibc}
@@ -521,3 +537,10 @@ C {sky130_fd_pr/pfet_01v8.sym} -400 -250 0 0 {name=MA1 L=0.15 W=10 nf=2 mult=1 a
 C {sky130_fd_pr/pfet_01v8.sym} -100 -250 0 1 {name=MA2 L=0.15 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 -250 0 0 {name=MB2 L=0.15 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -250 0 1 {name=MB1 L=0.15 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -30 -365 0 0 {name=MX1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -70 -365 0 0 {name=l901 lab=pairb}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -365 0 1 {name=MX2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1490 -365 0 1 {name=l903 lab=pair}
+T {MX1, MX2: idle pair's source
+tied to the dump, so each
+pair starts its slot settled} 200 -392 0 0 0.2 0.2 {}

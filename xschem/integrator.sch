@@ -42,7 +42,7 @@ only the signal is integrated, so Cf is
 halved for twice the gain. The halves are
 anti-parallel, so the plate parasitics match.} 880 -330 0 0 0.2 0.2 {}
 T {MW9, MW10: reset
-across Cf, 2 um} -1060 -210 0 0 0.2 0.2 {}
+across Cf, 4 um} -1060 -210 0 0 0.2 0.2 {}
 T {MW15, MW16: 4 um, settles Cs
 from any start in half a slot} 710 70 0 0 0.2 0.2 {}
 T {1 pF sample, kickback and
@@ -597,6 +597,28 @@ N 1160 620 1160 750 {}
 N 1160 750 1160 880 {}
 N 1160 880 1180 880 {}
 N 1220 750 1290 750 {}
+N -980 -360 -1210 -360 {}
+N -1210 -360 -1330 -360 {}
+N -980 -240 -1210 -240 {}
+N -1210 -240 -1330 -240 {}
+N -1330 -330 -1330 -345 {}
+N -1330 -345 -1330 -360 {}
+N -1290 -300 -1290 -345 {}
+N -1290 -345 -1330 -345 {}
+N -1330 -270 -1330 -255 {}
+N -1330 -255 -1330 -240 {}
+N -1330 -300 -1345 -300 {}
+N -1345 -300 -1345 -255 {}
+N -1345 -255 -1330 -255 {}
+N -1210 -330 -1210 -345 {}
+N -1210 -345 -1210 -360 {}
+N -1210 -300 -1195 -300 {}
+N -1195 -300 -1195 -345 {}
+N -1195 -345 -1210 -345 {}
+N -1210 -270 -1210 -255 {}
+N -1210 -255 -1210 -240 {}
+N -1250 -300 -1250 -255 {}
+N -1250 -255 -1210 -255 {}
 C {iopin.sym} -2700 -900 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -2700 300 0 1 {name=p2 lab=vss}
 C {ipin.sym} -2400 -640 0 0 {name=p3 lab=ibi}
@@ -640,10 +662,10 @@ C {lab_pin.sym} 350 -680 0 0 {name=l9 lab=dmp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -680 2 0 {name=MW14 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 -680 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 830 -680 0 1 {name=l11 lab=dmpb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=MW9 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=MW9 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -875 -300 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -1070 -300 0 0 {name=l13 lab=rst}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 -300 2 0 {name=MW10 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 -300 2 0 {name=MW10 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -760 -300 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} -590 -300 0 1 {name=l15 lab=rstb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 -450 2 1 {name=MW1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -736,3 +758,9 @@ C {lab_pin.sym} 1060 810 0 1 {name=l55 lab=p0b}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 620 0 0 {name=MLP8 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=MLN8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1290 750 0 1 {name=l56 lab=p0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1310 -300 2 0 {name=MK1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1230 -300 0 0 {name=MK2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MK1, MK2: lvt diodes
+in their own wells clamp
+Cf, so a far slot never
+takes the OTA to a rail} -1350 -225 0 0 0.2 0.2 {}

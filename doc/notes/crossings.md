@@ -29,24 +29,31 @@ The balance code must lie between 1 and 62, so that the search has a code on eit
 
 | Bench | Figure | Limit | ff_hot | ss_low_rc_hot | ff_high_rc_cold |
 |---|---|---|---|---|---|
-| core_1g | phase error at 1.0 GHz (deg) | ≤ 2 | 0.156 | 0.009 | 0.084 |
-| core_1g | least swing at 1.0 GHz (mV) | ≥ 250 | 398 | 377 | 417 |
-| core_1g | balance code at 1.0 GHz | 1 to 62 | 28.64 | 26.62 | 50.82 |
-| core_ac | balance code at 0.40 GHz | 1 to 62 | 4.24 | 3.29 | 13.26 |
-| core_ac | worst quadrature error by AC, 64 codes (deg) |  | 0.44 | 0.73 | 0.38 |
-| stability | integrator phase margin (deg) | ≥ 60 | 63.5 | 65.1 | 88.0 |
+| core_1g | phase error at 1.0 GHz (deg) | ≤ 2 | not run | not run | not run |
+| core_1g | least swing at 1.0 GHz (mV) | ≥ 250 | not run | not run | not run |
+| core_1g | balance code at 1.0 GHz | 1 to 62 | not run | not run | not run |
+| core_ac | balance code at 0.40 GHz | 1 to 62 | not run | not run | not run |
+| core_ac | worst quadrature error by AC, 64 codes (deg) |  | not run | not run | not run |
+| stability | integrator phase margin (deg) | ≥ 60 | 76.5 | 77.5 | 109.4 |
 | detector | sign right in both decisions | ≥ 1 | 1 | 1 | 1 |
-| detector | difference, I 0.2 dB stronger (mV) |  | -6.78 | -5.22 | -11.86 |
-| detector | difference, Q 0.2 dB stronger (mV) |  | 3.55 | 2.81 | 10.78 |
-| detector | equal-input residual (mV) |  | -3.04 | -3.14 | -0.33 |
-| loop_433 | image rejection at 433 MHz (dB) | ≥ 28 | not run | 40.1 | not run |
-| loop_433 | calibration time (us) | ≤ 3 | not run | 1.86 | not run |
-| loop_433 | final code |  | not run | 5 | not run |
-| loop_433 | best code by AC |  | not run | 5 | not run |
+| detector | difference, I 0.2 dB stronger (mV) |  | -16.86 | -13.88 | -24.44 |
+| detector | difference, Q 0.2 dB stronger (mV) |  | 15.44 | 14.07 | 23.73 |
+| detector | equal-input residual (mV) |  | 0.27 | 0.92 | 1.33 |
+| loop_433 | image rejection at 433 MHz (dB) | ≥ 28 | not run | not run | not run |
+| loop_433 | calibration time (us) | ≤ 3 | not run | not run | not run |
+| loop_433 | final code |  | not run | not run | not run |
+| loop_433 | best code by AC |  | not run | not run | not run |
 
 Missed, failed or not run:
 
+- ff_hot: core_1g was not run
+- ff_hot: core_ac was not run
 - ff_hot: loop_433 was not run
+- ss_low_rc_hot: core_1g was not run
+- ss_low_rc_hot: core_ac was not run
+- ss_low_rc_hot: loop_433 was not run
+- ff_high_rc_cold: core_1g was not run
+- ff_high_rc_cold: core_ac was not run
 - ff_high_rc_cold: loop_433 was not run
 <!-- crossings end -->
 

@@ -3,6 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/mullion_iq.toml
+CONFIGS := signoff/iq_core.toml $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists rtl test pytest signoff calibrate core-ac threshold plots layout layout-plot clean
@@ -58,10 +59,11 @@ test: all pytest signoff
 pytest: build/python.stamp
 	$(PYTHON) -m pytest -q
 
+# Every configuration in signoff/ is run, and a failure of one still lets the other run.
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # RECORDED RUNS
 core-ac: all

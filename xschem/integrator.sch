@@ -758,9 +758,10 @@ C {lab_pin.sym} 1060 810 0 1 {name=l55 lab=p0b}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 620 0 0 {name=MLP8 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=MLN8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1290 750 0 1 {name=l56 lab=p0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1310 -300 2 0 {name=MK1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1230 -300 0 0 {name=MK2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {MK1, MK2: lvt diodes
-in their own wells clamp
-Cf, so a far slot never
-takes the OTA to a rail} -1350 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1310 -300 2 0 {name=MK1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1230 -300 0 0 {name=MK2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MK1, MK2: diodes in
+their own wells clamp Cf,
+so a far slot never takes
+the OTA to a rail. Not lvt,
+which leaks at 125 C} -1350 -225 0 0 0.2 0.2 {}

@@ -8,7 +8,9 @@ The loop at 433 MHz and ff ended on code 63 with 4.1 dB of image rejection (whol
 
 A copy of the detector bench with I and Q 8 dB apart at 433 MHz and ff showed the cause. With Cf at 1 pF and no static current left, the two Q slots move the output by about 0.8 V, so the OTA reaches its rail in S2. The summing node then leaves virtual ground (it fell to 0.4 V), and when Cf is reversed at the start of S4 the plate voltages change sides with that error in them. The output ended 309 mV above its sample where it should have been below. The first detector, with 2 pF and the replica, happened to stay out of this case.
 
-We put two pfet_01v8_lvt diodes (MK1, MK2, 2/0.5, each in its own well tied to its source) across Cf, between out and vg. Beyond about half a volt across Cf they carry the excess current, so the OTA stays off its rails and vg stays at virtual ground. Near balance the integrator moves by tens of millivolts and the diodes carry nothing. The same 8 dB case then decided right at ff with 196 mV to spare, and 15 dB apart at 0.4 and 1.0 GHz it decided right at ss and ff. The phase margin of the OTA is unchanged (74.5 degrees at ff).
+We put two PMOS diodes (MK1, MK2, 2/0.5, each in its own well tied to its source) across Cf, between out and vg. Beyond about half a volt across Cf they carry the excess current, so the OTA stays off its rails and vg stays at virtual ground. Near balance the integrator moves by tens of millivolts and the diodes carry nothing. The same 8 dB case then decided right at ff with 196 mV to spare, and 15 dB apart at 0.4 and 1.0 GHz it decided right at ss and ff. The phase margin of the OTA is unchanged (74.5 degrees at ff).
+
+The diodes were first lvt devices. In 30 mismatch samples at ff, 1.62 V, 125 C three decisions then went wrong, the least margin was 0.8 mV and the equal-input residual spread from -8.7 to +7.6 mV. By estimate from a threshold near 0.15 V and the subthreshold slope at 125 C, such a diode leaks of the order of 0.1 uA near zero bias there, so a threshold mismatch of a few millivolts between the two leaves tens of nanoamperes across Cf, which is several millivolts over the four slots. This was not simulated on its own. The failing samples rerun with regular-Vt diodes (pfet_01v8) gave margins of 11.0 to 12.7 mV, and the same samples with no diodes gave 11.3 to 13.5 mV, so the regular devices leak too little to matter. The 8 dB case at ff still decides right, with 434 mV to spare.
 
 ## First decision after reset read differently
 

@@ -91,12 +91,13 @@ proc far {net xs} {
 }
 
 # MIM CAPACITOR
-# The top plate leaves over the top edge, the bottom plate from the strip on the bus side.
-proc cap {w ny x y top bottom} {
+# The top plate leaves over the top edge (or the bottom edge, exit -1), the bottom plate from
+# the strip on the bus side.
+proc cap {w ny x y top bottom {exit 1}} {
     place [device sky130_fd_pr__cap_mim_m3_1 w $w l $w ny $ny] $x $y
     set half [expr {$ny == 1 ? $w / 2.0 + 0.2 : $ny * ($w + 1.6) / 2.0}]
-    set yt [expr {$y + $half + 0.8}]
-    rect metal4 [expr {$x - 0.99}] [expr {$y + $half - 1.0}] [expr {$x - 0.47}] [expr {$yt + 0.25}]
+    set yt [expr {$y + $exit * ($half + 0.8)}]
+    rect metal4 [expr {$x - 0.99}] [expr {$y + $exit * ($half - 1.0)}] [expr {$x - 0.47}] [expr {$yt + $exit * 0.25}]
     hook4 $top [expr {$x - 0.99}] $yt
     hook4 $bottom [expr {$x + $w / 2.0 + 0.67}] $y
 }
@@ -249,10 +250,10 @@ proc resrow {l units {shielded 0}} {
 
 # BANDS
 # Devices are stacked downward from the cursor, right-aligned at the edge of the bus.
-proc capband {w ny top bottom} {
+proc capband {w ny top bottom {exit 1}} {
     set half [expr {$ny == 1 ? $w / 2.0 + 0.2 : $ny * ($w + 1.6) / 2.0}]
     set y [expr {$::cursor - $half - 1.4}]
-    cap $w $ny [expr {$::edge - $w / 2.0 - 1.0}] $y $top $bottom
+    cap $w $ny [expr {$::edge - $w / 2.0 - 1.0}] $y $top $bottom $exit
     set ::cursor [expr {$y - $half - 1.5}]
 }
 
@@ -282,6 +283,7 @@ foreach net $lines {
     incr index
 }
 set edge [expr {$busx(lo) - 2.5}]
+set capshield [lindex $lines [expr {[lsearch $lines a] - 1}]]
 
 # HALF
 # The I and Q units take separate rows in the order I Q Q I, so the two banks share a centroid
@@ -332,7 +334,14 @@ proc half {} {
     # CAPACITORS
     capband 15.66 1 i gi
     capband 15.66 1 i vss
-    capband 15.66 1 a q
+
+    # A grounded metal 4 strip lies between the I shunt and Q series top plates, because
+    # their facing edges couple i to q.
+    hook4 $::capshield [expr {$::edge - 15.66 - 1.5}] [expr {$::cursor - 0.7}]
+
+    # The series Q capacitor's top plate (q) leaves downward, toward the Q coupling
+    # capacitor, because over its top edge it would face the I shunt capacitor's top plate.
+    capband 15.66 1 q a -1
     capband 15.66 1 q gq
 
     # UNIT ROWS

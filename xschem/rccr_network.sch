@@ -373,7 +373,7 @@ C {ipin.sym} 2670 100 0 0 {name=p16 lab=half}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 0 3 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=4 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} -480 -70 0 0 {name=R1 L=9.07 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -500 -70 0 0 {name=l1 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 940 0 0 {name=C5 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 940 2 1 {name=C5 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 620 0 0 {name=C3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3300 680 0 0 {name=l2 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 20 250 0 0 {name=RBP[4:0] L=6.56 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -559,7 +559,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2920 1790 0 0 {name=RQNHC L=6.56 model=res
 C {lab_pin.sym} 2900 1790 0 0 {name=l100 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2920 1870 0 0 {name=RQNHD L=6.56 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 1870 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -250 1960 3 0 {name=C6 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 1960 1 1 {name=C6 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 2300 3 0 {name=C2 model=cap_mim_m3_1 W=22.21 L=22.21 MF=4 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} -480 2230 0 0 {name=R2 L=9.07 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -500 2230 0 0 {name=l102 lab=vss}

@@ -41,7 +41,16 @@ The first draw put I and Q units side by side along each row and ran all bus lin
 
 ### Capacitor plates
 
-The MIM top plate is the first terminal in the netlist, and LVS holds the layout to it. The input capacitors have the top plate on lo and the bottom plate on a, and the follower coupling capacitors have the bottom plate on the gate side. The series Q capacitors (XC5 and XC6, written a_p q_p) have the top plate on a and the bottom plate on q, so their bottom-plate parasitic loads q_p and q_n. A draw with the bottom plate on a fails LVS against the netlist. That arrangement needs the two terminals of XC5 and XC6 exchanged in the schematic first.
+The MIM top plate is the first terminal in the netlist, and LVS holds the layout to it. Every bottom plate is on the driven side or on a low-impedance node, so its parasitic to the substrate stays off i and q:
+
+| Capacitor | Top plate | Bottom plate |
+|---|---|---|
+| Input (XC1, XC2) | lo | a |
+| Series Q (XC5, XC6) | q | a |
+| I shunt (XC3, XC4) | i | vss |
+| Follower coupling | i or q | follower gate |
+
+The series Q capacitor takes its top plate out over its lower edge, toward the Q coupling capacitor, which is also on q. A grounded metal 4 strip lies in the gap above it, between its top plate and that of the I shunt capacitor. Without the strip the two facing plate edges couple i_p to q_p by 0.4 fF.
 
 ## Checks
 
@@ -49,7 +58,7 @@ The MIM top plate is the first terminal in the netlist, and LVS holds the layout
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
 | LVS | 256 devices and 18 ports match |
-| Extraction | 3842 fF of wiring capacitance (iq_core.wiring_fF) |
+| Extraction | 3837 fF of wiring capacitance (iq_core.wiring_fF) |
 | Planted fault tests/faults/layout_bank_unit.patch | caught by LVS |
 
 All four are from `signoff run signoff/iq_core.toml`. Antenna and density rules are not run.
@@ -61,12 +70,12 @@ Wiring capacitance per node of the p half, summed from build/extracted/iq_core.s
 | Node | Total (fF) | Largest parts (fF) |
 |---|---|---|
 | lo_p | 183.2 | 176.9 to a_p, the input capacitor's own fringe |
-| a_p | 335.3 | |
-| i_p | 116.9 | 91.1 to vss |
-| q_p | 115.7 | 65.8 to vss, 23.7 to a_p |
-| i_p to q_p | 0.07 | |
-| I follower gate | 63.3 | |
-| Q follower gate | 73.4 | |
+| a_p | 339.0 | 176.9 to lo_p, 100.1 to vss, 23.0 to q_p |
+| i_p | 116.9 | 91.6 to vss, 22.8 to the I follower gate |
+| q_p | 108.4 | 59.5 to vss, 23.0 to a_p, 22.8 to the Q follower gate |
+| i_p to q_p | 0.06 | |
+| I follower gate | 63.3 | 35.9 to vss |
+| Q follower gate | 73.4 | 45.0 to vss |
 | ip, qp | 29.7, 29.3 | |
 | I leg nodes 5 to 0, half | 50.1, 48.8, 47.6, 44.4, 38.9, 43.9, 26.4 | mostly to vss |
 | Q leg nodes 5 to 0, half | 59.8, 52.8, 51.3, 49.1, 31.8, 35.7, 42.6 | mostly to vss |
@@ -75,22 +84,29 @@ The wiring estimates that spice/iq_core.spice carried inside the core are remove
 
 ## Results
 
-core_1g at tt on the extracted core and on the schematic:
+core_1g on the extracted core:
 
-| Figure | Schematic | Extracted |
+| Corner | phase_error_deg | swing_mv |
 |---|---|---|
-| phase_error_deg | 0.030 | 0.361 |
-| swing_mv | 409.3 | 293.6 |
-| balance_code | 37.01 | 38.08 |
+| tt, 1.8 V, 27 C | 0.118 | 293.3 |
+| ss, 1.62 V, -40 C | 0.432 | 302.6 |
+| ss, 1.62 V, 125 C | 1.041 | 305.0 |
+| ff, 1.98 V, 125 C | 0.248 | 295.0 |
 
-Commands: `signoff sim signoff/mullion_iq.toml core_1g --corner tt --schematic` and `signoff sim signoff/mullion_iq.toml core_1g --corner tt`. The core's own wires add about 0.33° at tt, against the 0.4° that the layout is given (mullion-iq architecture, Budgets).
+The tt, ss and ff rows are the corners of `signoff run signoff/iq_core.toml`, whose phase row allows at most 2.0° at 1.0 GHz. The two ss rows are also the points of the swing row (at least 250 mV), from `signoff sim signoff/mullion_iq.toml core_1g --corner ss --samples 0`. On the schematic core_1g gives 0.030° and 409.3 mV at tt (`signoff sim signoff/mullion_iq.toml core_1g --corner tt --schematic`). The core's own wires stay inside the 0.4° that the layout is given (mullion-iq architecture, Budgets).
 
-The phase row of signoff/iq_core.toml (at most 2.0° at 1.0 GHz) gives 0.361° at tt, 0.195° at ss and 0.662° at ff on the extracted core (`signoff run signoff/iq_core.toml`).
+### Swing
 
-The swing falls by about 28%, and the loss is spread over the follower gates, the I and Q nodes and the leg nodes. The swing row applies at ss and 1.62 V, which has not been run on the extracted core. At tt and 1.62 V the extracted core gives 290.8 mV at -40 C and 291.0 mV at 125 C against the row's 250 mV (the same command).
+The swing falls by about 28% from the schematic. Most of the loss is in three places:
+
+- Each follower gate is fed through a 0.5 pF coupling capacitor, so its 63 fF (I) or 73 fF (Q) of wiring forms a divider that costs 11% to 13%.
+- q_p carries 59.5 fF to vss behind the 0.5 pF series capacitor.
+- i_p carries 91.6 fF to vss beside the 0.5 pF shunt capacitor, which the balance code absorbs by moving about one code, with the Q amplitude following it.
+
+A bus line carries about 0.17 fF per µm of length, since it runs 0.4 µm from a shield line on either side. The Q gate line runs 55 µm further than the I gate line, down to the Q coupling capacitor, and carries 9 fF more.
 
 ## Open points
 
 - The bias cell is not drawn. signoff/iq_core.toml includes its schematic as a fixture of the bench.
-- The series Q capacitors keep their bottom plate on q until the schematic exchanges their terminals.
+- An empty track on each side of the follower gate lines and of the i and q lines lowers the gate wiring to 57.9 fF (I) and 64.6 fF (Q), i_p to 104.9 fF and q_p to 102.6 fF in Magic's extraction, and widens each half by 6.4 µm. It has not been simulated and is not drawn.
 - `make test` builds no layout, so build/layout/iq_core.gds must be made with `make layout` before `signoff run signoff/mullion_iq.toml`.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading the specification and the plan alone, with worked cases at the worst corners and the budgets computed again. Each fault that could be shown with a failing case is listed below with its fix and the run that covers it. A second reading of the plan added two more cases (rows 9 and 10). Figures are from the schematic at tt unless the row says otherwise, and each names the command that made it.
+The plan was reviewed before any circuit work by reading the specification and the plan alone, with worked cases at the worst corners and the budgets computed again. Each fault that could be shown with a failing case is listed below with its fix and the run that covers it. A second reading of the plan added two more cases (rows 9 and 10). The current memory changed the detector's architecture, so the changed design was read again by one reviewer who had only the specification and the design, and who hunted failing cases at the worst corner. Its two faults are rows 12 and 13, and rows 11 and 14 are faults of the same change found by the whole-loop and sign runs. Figures are from the schematic at tt unless the row says otherwise, and each names the command that made it.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The search kept a bit while Q ≥ I, so it truncated. At ff, -40 C and 433 MHz the balance falls near codes 3 to 5, where one step is about 0.5 dB, and image rejection dropped to 27.8 dB.
      - Blocks image_rejection_433 at ff
      - A half-LSB leg in each bank rounds the search. Its sense was then reversed (row 9).
-     - loop_433 and loop_868 print the loop's final code beside the best code of an AC sweep of all 64 codes at the same corner, in the final state. In ``signoff run signoff/mullion_iq.toml`` the two agree at tt, ss and ff at 433 MHz (9, 14, 6) and at tt and ff at 868 MHz (31, 23). At ss and 868 MHz the loop ends on 39 against 40, one step low in the direction of the detector's equal-input residual (row 2), and image rejection is still 42.5 dB. The logic bench with an ideal detector is tests/test_sequencer.py (row 9). The model sweep from 0.40 to 1.00 GHz is not built yet.
+     - loop_433 and loop_868 print the loop's final code beside the best code of an AC sweep of all 64 codes at the same corner, in the final state. LOOPCODES The logic bench with an ideal detector is tests/test_sequencer.py (row 9). The model sweep from 0.40 to 1.00 GHz is not built yet.
    * - 2
      - The OTA offset reached the comparator. A small OTA has σ ≈ 3 mV, while the 0.2 dB signal at ss, 125 C is about 2σ.
      - Blocks detector_sign
      - The comparator compares the integrator output with its own sample taken just after reset opens, so the offset and reset injection cancel.
-     - The detector bench prints residual_mv, the integrator output less its sample at the strobe with equal inputs. In ``signoff run signoff/mullion_iq.toml`` it spans -2.3 to +0.9 mV over 30 seeds at ss, -40 C and -3.3 to -1.0 mV at ss, 125 C, against a 0.2 dB difference of 2.5 to 5.9 mV (Q stronger) there. The spread at 125 C is wider than Δq/5, and detector_sign is missed in 3 of 30 seeds at 125 C. The row is open in the pending list, and the cause is traced in the notes on the equal-input residual and the sign test.
+     - The detector bench prints residual_mv, the integrator output less its sample at the strobe with equal inputs, and margin_mv. RESIDUALS The first detector missed the sign row at ss, 125 C, and the current memory and the fixes of rows 11 to 14 closed it (notes "Current memory in the squarer" and "Sign test at ss, 125 C").
    * - 3
      - Slot edges without a twin. With RST in the S1 state, one tail handover and one mux swap always counted as Q power, 4 to 20 fC against 19 fC of signal.
      - Costs margin, biases the trim
      - RST holds the CMP state (sel 1, pair B), and the dump sits at the pair's source voltage.
-     - With no LO at the inputs the residual at CMP is -0.07 mV (scratch run of the detector bench at tt), so the pair handovers, mux swaps, Cf reversals and switch edges are twinned. With signal and equal inputs the detector bench at tt (``signoff sim signoff/mullion_iq.toml detector --corner tt --samples 0``) gives -1.42 mV against 0.2 dB differences of -10.8 and +9.0 mV, inside ¼ Δq. At ss, 125 C it is -2.3 mV against +3.9 mV, outside ¼ Δq. The bench runs three decisions, not six.
+     - With no LO at the inputs the residual at CMP was -0.07 mV in the first detector (scratch run of the detector bench at tt), so the pair handovers, mux swaps, Cf reversals and switch edges are twinned. The edge of the idle pair's floating source was not (row 12). With the memory and the fixes the equal-input residual at tt is +0.2 mV against 0.2 dB differences of about 21 mV (``signoff sim signoff/mullion_iq.toml detector --corner tt --samples 0``), well inside ¼ Δq.
    * - 4
      - The idle pair fed the other channel in phase through Cgd, so the loop settled 0.07 to 0.3 dB off. An in-phase sign bench can't see it.
      - Costs margin
      - The mux gives each pair I, Q or park, and the idle pair's gates sit at vbmux.
-     - ``make threshold`` (benches/detector_threshold.sp at tt): the decision flips at 0.0225 dB with Q leading and at 0.0253 dB with qp and qn swapped, 0.0028 dB apart against 0.04 dB. It reads the integrator difference and leaves out the comparator, whose offset is common to both runs. Not yet run at other corners.
+     - ``make threshold`` (benches/detector_threshold.sp at tt, ideal bias): with the current memory the decision flips at -0.0115 dB with Q leading and at -0.0159 dB with qp and qn swapped, 0.0044 dB apart against 0.04 dB (the first detector gave 0.0225 and 0.0253 dB). It reads the integrator difference and leaves out the comparator, whose offset is common to both runs. Not run at other corners.
    * - 5
      - The Q bank, written as one conductance range across q_p/q_n, gives each side R/2. The amplitudes then balance at ωRC = √2 with 109.5° between I and Q.
      - Blocks phase_error_1g and image rejection
@@ -41,17 +41,17 @@ The plan was reviewed before any circuit work by reading the specification and t
      - No room in the trim range for switch Ron at 1 GHz. At ss, 1.62 V, 125 C the balance lay past code 63, and core_1g would quietly pick 63.
      - Costs margin at the band edge
      - G spans 0.73 to 4.8 mS with the half leg on (G0 lowered, note "Base conductance of the banks"), and Ron is at most 5 % of its leg at tt.
-     - core_1g prints balance_code. In ``signoff run signoff/mullion_iq.toml`` it is 53.45 at ss, 1.62 V, 125 C and 1.0 GHz. ``signoff sim signoff/mullion_iq.toml core_ac --corner ff --at temp=-40`` (res and cap low) balances code 2 at 376 MHz and code 3 at 403 MHz, so 0.40 GHz falls near code 2.9.
+     - core_1g prints balance_code. On the schematic core it is 53.45 at ss, 1.62 V, 125 C and 1.0 GHz, and at the crossings of ``make crossings`` it lies between 26.6 and 50.8 at 1.0 GHz and between 3.3 and 13.3 at 0.40 GHz (note "Crossings of the ranges"). ``signoff sim signoff/mullion_iq.toml core_ac --corner ff --at temp=-40`` (res and cap low) puts 0.40 GHz near code 2.9. Every figure lies inside 1 to 62.
    * - 7
      - Phase error at hot, low supply. The bootstrapped switch's Ron grows 1.6 to 1.8 times at 125 C and 1.62 V, and the total phase reaches 2.1 to 2.2° at 1 GHz.
      - Blocks phase_error_1g at the crossing
      - vcm is 0.20 V and the switch term is budgeted at 125 C and 1.62 V. An always-on switch in series with each Q capacitor is the first remedy if extraction leaves less margin.
-     - core_1g at every corner in ``signoff run signoff/mullion_iq.toml``: 0.03° at tt, 0.13° at ss, 0.26° at ff, and 0.33° at ss, 1.62 V, 125 C. ff at 1.62 V and 125 C gave 0.16° in a scratch run of the same bench. These are schematic figures, and the layout term is still to come (row 10).
+     - On the extracted core, core_1g gives 0.12° at tt, 0.25° at ff and 0.43° and 1.04° at ss, 1.62 V, -40 C and 125 C (note "Drawn core", ``signoff run signoff/iq_core.toml`` and ``signoff sim signoff/mullion_iq.toml core_1g --corner ss --samples 0``). On the schematic core the crossing ff, 1.62 V, 125 C gave 0.16° (``make crossings``). Against the schematic core (0.03°, 0.26°, 0.13° and 0.33°) the layout adds between about 0 and 0.7°, beside the 0.4° budgeted, and no run needs the always-on Q switch.
    * - 8
      - Phase terms were not scaled with frequency, so the typical image rejection at 868 MHz was overstated.
      - Minor, the stretch row
      - Every phase term scales with frequency. 40 dB at tt needs 0.7° or less at 868 MHz.
-     - loop_868 at tt prints phase_error_deg 0.18° beside irr_db 48.0 dB in ``signoff run signoff/mullion_iq.toml``. core_1g itself runs at 1.0 GHz only, and a run at 868 MHz was not made.
+     - ``signoff sim signoff/mullion_iq.toml core_1g --corner tt --samples 0 --at flo=868e6`` on the schematic core gives best code 31, 0.117° and 45.7 dB at the best code (note "Crossings of the ranges"). PHASE868
    * - 9
      - The half-LSB leg was on during the trials and off after them, so each trial tested code + 0.5 and the final code was 0.5 to 1.5 LSB low. With balance at x = 3.4 the search ended on code 2, 0.78 dB off, which alone limits image rejection to 27 dB.
      - Blocks image rejection wherever balance falls in the upper part of a step
@@ -61,4 +61,24 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The benches of the rows held to the extracted core (image rejection, phase error at 1 GHz, swing) ran the schematic core. With 1.0° from layout in place of the budgeted 0.4°, the schematic would pass phase_error_1g at 1.6° while the extracted core misses at 2.6°.
      - Passes rows wrongly
      - loop_433, loop_868 and core_1g must run the extracted iq_core netlist. Until the core is drawn, those four rows stay open in the pending list (extracted_rows) whatever their schematic figure (note "Benches of the extracted-core rows").
-     - Not yet run. The drawn core does not exist.
+     - iq_core is a listed cell with its layout in signoff/mullion_iq.toml, so loop_433, loop_868 and core_1g run the extracted core (capacitance only), and signoff/iq_core.toml signs the drawn core alone with DRC, LVS, extraction and the phase row (note "Drawn core"). EXTRACTED
+   * - 11
+     - With the current memory and Cf of 1 pF, a trial far from balance moves the integrator by about 0.8 V in the two Q slots. At ff the OTA reached its rail, the summing node left virtual ground, and the Cf reversal turned that error into the wrong sign. The loop at 433 MHz and ff kept every trial bit and ended on code 63 with 4.1 dB of image rejection.
+     - Blocks image_rejection_433 at ff
+     - Two PMOS diodes across Cf, each in its own well, limit the Cf voltage to about half a volt, so the OTA stays off its rails (note "Far-from-balance and first decisions").
+     - loop_433 at ff in ``signoff run signoff/mullion_iq.toml``. Copies of the detector bench with I and Q 8 dB apart at 433 MHz and 15 dB apart at 0.4 and 1.0 GHz decide right at ss and ff with 39 to 475 mV to spare.
+   * - 12
+     - Found by the review of the changed detector: the first decision after reset read about 3.6 mV more I-stronger than later ones at ss, 1.62 V, -40 C, and a Q-stronger first decision failed in 3 of 30 mismatch samples. The bench had tested only I first and Q second. The idle pair's common source floated, and its voltage at turn-on depended on how long the pair had been idle.
+     - Blocks detector_sign
+     - Two PMOS switches tie the idle pair's source to the dump, which sits at the pair's source voltage. The detector bench now decides Q first, then I, then Q, then equal.
+     - Rows detector_sign and detector_sign_fast_hot in ``signoff run signoff/mullion_iq.toml``. With the same stimulus in three decisions the readings at ss, -40 C went from +10.3, +13.9, +13.8 mV to +16.4, +15.9, +16.3 mV. At 125 C the first decision still reads about 4 mV lower (10.5 against 14.6 mV at ss), which is not traced.
+   * - 13
+     - Found by the same review: after a far Q-stronger decision the next one lost about 4 mV at ss, -40 C, because Cf discharged through three switches in series with a time constant near 19 ns against 25 ns of reset.
+     - Costs margin
+     - The reset switch is 4 um wide. A switch straight across the Cf plates removed another 1.1 mV in a scratch run and was not kept.
+     - A copy of the detector bench with an 8 dB Q-stronger decision before an I-stronger one at ss, -40 C: the second decision reads -15.3 mV against -16.3 mV after a near decision, a loss of 1.0 mV.
+   * - 14
+     - The first clamp diodes were lvt devices. At ff, 1.62 V, 125 C their leakage and its mismatch put a net current across Cf, and 3 of 30 mismatch samples decided wrong, with the equal-input residual spread over ±8 mV.
+     - Blocks detector_sign_fast_hot
+     - Regular-Vt diodes (pfet_01v8), which leak too little to matter and still clamp at ff, where the clipping happens.
+     - Row detector_sign_fast_hot in ``signoff run signoff/mullion_iq.toml``. The three failing samples rerun with regular diodes gave margins of 11.0 to 12.7 mV.

@@ -2,7 +2,7 @@
 
 mullion-iq is a wideband quadrature LO generator in SKY130 for a sub-GHz transceiver. It turns a differential LO of 0.4 to 1.0 GHz into I and Q drive for a passive mixer, with at least 28 dB of image rejection after calibration, on 1.62 to 1.98 V from -40 to 125 C.
 
-A differential RC-CR network keeps I and Q at 90° at every frequency, and its amplitudes are equal where the trimmed R meets 1/(ωC). One 6-bit code sets the res_high_po banks of both branches. A code-modulated detector measures the power difference between I and Q at the outputs: the combiner sends I alone or Q alone into one squarer, alternately through each of its two input pairs, and a correlating integrator adds the I slots and subtracts the Q slots. The squarer's offset and gain and the pairs' mismatch cancel in that sum. A StrongARM comparator hands the sign to a SystemVerilog successive-approximation search, which settles the code in under 2 µs after reset.
+A differential RC-CR network keeps I and Q at 90° at every frequency, and its amplitudes are equal where the trimmed R meets 1/(ωC). One 6-bit code sets the res_high_po banks of both branches. A code-modulated detector measures the power difference between I and Q at the outputs: the combiner sends I alone or Q alone into one squarer, alternately through each of its two input pairs, and a correlating integrator adds the I slots and subtracts the Q slots. The squarer's offset and gain and the pairs' mismatch cancel in that sum, and a current memory in the squarer stores its output in the reset slot, so that only the difference from it is integrated. A StrongARM comparator hands the sign to a SystemVerilog successive-approximation search, which settles the code in under 2 µs after reset.
 
 ```
  lo_p/lo_n ── Cin ─┬─ I bank (series R) ── C to ground ── follower ──┬────────────── ip/in
@@ -65,30 +65,33 @@ Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 
 
 ## Calibration
 
-After rst_n rises, two clocks synchronise the reset and six decisions of six slots follow, most significant bit first. In each decision the trial code is applied, the integrator is reset and its output sampled, and then I and Q pass through pair A and pair B in the order I(A), Q(B), Q(A), I(B). The comparator decides in the sixth slot (cmp = 1 means I is stronger, so the bit is cleared). The half-LSB leg of each bank is off during the search and turns on when done rises, so the final setting is code + 0.5 and the search rounds. done rises on the 38th clock edge after rst_n, the detector is then powered down and the code holds.
+After rst_n rises, two clocks synchronise the reset and six decisions of six slots follow, most significant bit first. In each decision the trial code is applied, the integrator is reset while the squarer's memory stores the current of I through pair B, the integrator output is sampled, and then I and Q pass through pair A and pair B in the order I(A), Q(B), Q(A), I(B). The comparator decides in the sixth slot (cmp = 1 means I is stronger, so the bit is cleared). The half-LSB leg of each bank is off during the search and turns on when done rises, so the final setting is code + 0.5 and the search rounds. done rises on the 38th clock edge after rst_n, the detector is then powered down and the code holds.
 
 ## Running
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, xschem, GNU make and Python 3 with numpy and pytest (requirements.txt). The sky130A PDK must lie under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While signoff/pending holds rows, the run ends with SIGNOFF OPEN.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, xschem, Magic, Netgen, KLayout, GNU make and Python 3 with numpy, matplotlib and pytest (requirements.txt). The sky130A PDK must lie under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While signoff/pending holds rows, the run of signoff/mullion_iq.toml ends with SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make calibrate` | builds the netlists and the sequencer, then runs one calibration at tt and 868 MHz and prints its results |
-| `make test` | builds everything, runs the Python tests, then `signoff run signoff/mullion_iq.toml` on every row and corner |
+| `make` | builds the netlists, the sequencer library and the core's layout (build/layout/iq_core.gds) |
+| `make calibrate` | runs one calibration at tt and 868 MHz and prints its results |
+| `make test` | builds everything, runs the Python tests, then `signoff run` on signoff/iq_core.toml and signoff/mullion_iq.toml |
+| `make layout-plot` | draws doc/iq_core_layout.png from the layout |
 | `make core-ac`, `make threshold` | recorded runs: AC of iq_core over all codes, and the detector's decision threshold with Q leading and lagging |
-| `make schematics` | writes the leaf schematics again from xschem/generate |
+| `make crossings`, `make loop-seeds` | recorded runs: each block's shortest bench at the crossings of the ranges, and loop_868 at tt over five mismatch seeds, each written into its note |
 
-CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`. On a clean clone with an empty HOME, `.ci/run` took 1068 s (18 minutes) on 8 cores, 17 of them in the spec check. Its longest single simulation is loop_868, about 15 minutes a corner, and one detector sample takes about a minute.
+CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`. CITIME
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (rccr_network, sf_buffer, bias, combiner, squarer, integrator, comparator). The .sch files are generated by the scripts in xschem/generate, which hold each device's size and the reason for it |
+| xschem/ | leaf cells (rccr_network, sf_buffer, bias, combiner, squarer, integrator, comparator), drawn by hand, each size with its reason beside the device |
 | spice/ | upper levels: iq_core, detector, sequencer (the d_cosim wrapper) and mullion_iq |
+| layout/ | the Magic script of iq_core and the script of its picture |
 | rtl/ | the sequencer and its cosimulation top |
-| benches/ | ngspice decks and their post scripts |
-| tools/ | the sine fit (amplitude mismatch, phase error and image rejection from the four outputs) |
-| tests/ | pytest tests, the sequencer's Icarus testbench, and test cases |
-| signoff/ | the configuration, the copied limits and the pending list |
-| doc/ | the design review table and the design notes |
+| benches/ | ngspice decks, their post scripts, and the configuration of the crossings |
+| tools/ | the sine fit (amplitude mismatch, phase error and image rejection from the four outputs) and the scripts that write the recorded runs into their notes |
+| tests/ | pytest tests, the sequencer's Icarus testbench, test cases and the planted faults |
+| signoff/ | the configurations (mullion_iq and iq_core), the copied limits and the pending list |
+| doc/ | the design review table, the design notes and the layout picture |

@@ -8,7 +8,7 @@ The locked corners move transistors and passives together. At ss the devices are
 | ss_low_rc_hot | ss | low | 125 C |
 | ff_high_rc_cold | ff | high | -40 C |
 
-Every figure in this note comes from the schematic (xschem leaf cells and SPICE upper levels with the estimated wire loads inside iq_core as they stand) simulated by signoff in ngspice. None comes from an extracted layout.
+Every figure in this note comes from the schematic (xschem leaf cells and SPICE upper levels) simulated by signoff in ngspice. The core benches and the loop ran before the core was drawn, on the schematic core with its estimated wire loads, and none of the figures comes from an extracted layout.
 
 ## Runs
 
@@ -29,46 +29,40 @@ The balance code must lie between 1 and 62, so that the search has a code on eit
 
 | Bench | Figure | Limit | ff_hot | ss_low_rc_hot | ff_high_rc_cold |
 |---|---|---|---|---|---|
-| core_1g | phase error at 1.0 GHz (deg) | ≤ 2 | not run | not run | not run |
-| core_1g | least swing at 1.0 GHz (mV) | ≥ 250 | not run | not run | not run |
-| core_1g | balance code at 1.0 GHz | 1 to 62 | not run | not run | not run |
-| core_ac | balance code at 0.40 GHz | 1 to 62 | not run | not run | not run |
-| core_ac | worst quadrature error by AC, 64 codes (deg) |  | not run | not run | not run |
-| stability | integrator phase margin (deg) | ≥ 60 | 76.5 | 77.5 | 109.4 |
-| detector | sign right in both decisions | ≥ 1 | 1 | 1 | 1 |
-| detector | difference, I 0.2 dB stronger (mV) |  | -16.86 | -13.88 | -24.44 |
-| detector | difference, Q 0.2 dB stronger (mV) |  | 15.44 | 14.07 | 23.73 |
-| detector | equal-input residual (mV) |  | 0.27 | 0.92 | 1.33 |
-| loop_433 | image rejection at 433 MHz (dB) | ≥ 28 | not run | not run | not run |
-| loop_433 | calibration time (us) | ≤ 3 | not run | not run | not run |
-| loop_433 | final code |  | not run | not run | not run |
-| loop_433 | best code by AC |  | not run | not run | not run |
+| core_1g | phase error at 1.0 GHz (deg) | ≤ 2 | 0.156 | 0.009 | 0.084 |
+| core_1g | least swing at 1.0 GHz (mV) | ≥ 250 | 398 | 377 | 417 |
+| core_1g | balance code at 1.0 GHz | 1 to 62 | 28.64 | 26.62 | 50.82 |
+| core_ac | balance code at 0.40 GHz | 1 to 62 | 4.24 | 3.29 | 13.26 |
+| core_ac | worst quadrature error by AC, 64 codes (deg) |  | 0.44 | 0.73 | 0.38 |
+| stability | integrator phase margin (deg) | ≥ 60 | 76.2 | 77.5 | 109.5 |
+| detector | sign right in all three decisions | ≥ 1 | 1 | 1 | 1 |
+| detector | difference, Q 0.2 dB stronger, first decision (mV) |  | 13.26 | 13.48 | 21.74 |
+| detector | difference, I 0.2 dB stronger, later decision (mV) |  | -14.88 | -14.33 | -22.51 |
+| detector | difference, Q 0.2 dB stronger, later decision (mV) |  | 15.26 | 15.01 | 24.53 |
+| detector | equal-input residual (mV) |  | -0.53 | 1.77 | -0.36 |
+| loop_433 | image rejection at 433 MHz (dB) | ≥ 28 | not run | 40.1 | not run |
+| loop_433 | calibration time (us) | ≤ 3 | not run | 1.86 | not run |
+| loop_433 | final code |  | not run | 5 | not run |
+| loop_433 | best code by AC |  | not run | 5 | not run |
 
 Missed, failed or not run:
 
-- ff_hot: core_1g was not run
-- ff_hot: core_ac was not run
 - ff_hot: loop_433 was not run
-- ss_low_rc_hot: core_1g was not run
-- ss_low_rc_hot: core_ac was not run
-- ss_low_rc_hot: loop_433 was not run
-- ff_high_rc_cold: core_1g was not run
-- ff_high_rc_cold: core_ac was not run
 - ff_high_rc_cold: loop_433 was not run
 <!-- crossings end -->
 
 The table above was made by these commands:
 
-| Part | Command |
-|---|---|
-| core_1g, core_ac and stability | `make crossings CROSSING_BENCHES="core_1g core_ac stability"` |
-| detector | `make crossings CROSSING_BENCHES=detector` |
-| loop_433 at ss_low_rc_hot | `make build/crossings/ss_low_rc_hot/loop_433.log CROSSING_BENCHES=loop_433` |
-| the table, after each of the above | `python3 tools/record_crossings.py build/crossings doc/notes/crossings.md --crossings ff_hot ss_low_rc_hot ff_high_rc_cold --benches core_1g core_ac stability detector loop_433` |
+| Part | Command | Design |
+|---|---|---|
+| core_1g, core_ac | `make crossings CROSSING_BENCHES="core_1g core_ac"` | schematic core before the drawn core |
+| stability, detector | `make crossings CROSSING_BENCHES="detector stability"` | the detector as it is now |
+| loop_433 at ss_low_rc_hot | `make build/crossings/ss_low_rc_hot/loop_433.log CROSSING_BENCHES=loop_433` | the first detector and the schematic core |
+| the table, after each of the above | `python3 tools/record_crossings.py build/crossings doc/notes/crossings.md --crossings ff_hot ss_low_rc_hot ff_high_rc_cold --benches core_1g core_ac stability detector loop_433` | |
 
-The detector and loop_433 runs must be made again with the detector as it is being changed. loop_433 took 16 minutes here, so it was run at one crossing only, and it is not run yet at ff_hot and ff_high_rc_cold.
+loop_433 is not run at ff_hot and ff_high_rc_cold, and the run at ss_low_rc_hot predates the current memory and the drawn core. With the extracted core a loop run took over 35 minutes on the shared machine, and those runs were stopped to leave the cores to the whole sign-off run. The crossings item stays open in the pending list until the three loop runs are made with the current design.
 
-Every core and stability figure is inside its limit. The phase margin at ff_hot is the closest to its row, at 63.5 against 60 degrees. The detector decides right at all three crossings, but at the two hot crossings the equal-input residual (-3.0 and -3.1 mV) is about as large as the Q-stronger difference that is left (3.6 and 2.8 mV), as at ss, 125 C in the note "Sign test at ss, 125 C". At ss_low_rc_hot the loop at 433 MHz ends on code 5, the best code by AC, with 40.1 dB of image rejection.
+Every core and stability figure is inside its limit. The phase margin at ff_hot is the closest to its row, at 76.2 against 60 degrees. The detector decides right at all three crossings, with at least 13.3 mV in the right direction and an equal-input residual of 1.8 mV at most. The first detector left only 2.8 to 3.6 mV there, against residuals of -3.0 and -3.1 mV at the two hot crossings. At ss_low_rc_hot the loop at 433 MHz ended on code 5, the best code by AC, with 40.1 dB of image rejection.
 
 ## Balance codes
 

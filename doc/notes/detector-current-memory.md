@@ -8,23 +8,24 @@ The integrator's dump switch now opens while rst is high (dmp = hold and not rst
 
 ## Other changes
 - The StrongARM tail floated while clk was low and drifted onto the sample through the gate capacitance of the input device, about 1.9 mV in every decision after the first at ss, 125 C. A PMOS (M12) now ties the tail to vdd while clk is low, so the input devices are off and the tail starts each decision at the same voltage. With only this change the equal-input residual at ss, 1.62 V, 125 C went from -2.30 to -0.44 mV.
-- Cf is 1 pF (two 0.5 pF halves). With the static current gone the excursion near balance is about 20 to 30 mV, so the gain could be doubled.
+- Cf is 1 pF (two 0.5 pF halves). With the static current gone the excursion near balance is about 20 to 30 mV, so the gain could be doubled. Far from balance the excursion is then large enough to need the clamp of the note "Far-from-balance and first decisions".
 - RZ is 3 k. Without the static current the OTA's output stage sits at another operating point, and the phase margin at ff fell to 54 degrees with the 2 k resistor. With 3 k it is 75 degrees there.
 - The replica, the fixed Iref and the NMOS diode that fed the sink are gone, which saves about 95 uA.
 
 ## Results
-Detector bench with no mismatch (`signoff sim build/pM3/proto.toml det --corner CORNER --samples 0`, schematic netlists of the new cells):
 
-| Condition | I stronger (mV) | Q stronger (mV) | Equal (mV) | margin_mv |
-|---|---|---|---|---|
-| tt | -23.2 | +24.0 | +1.48 | 23.2 |
-| ss, 1.62 V, -40 C | -16.2 | +14.2 | +0.77 | 14.2 |
-| ss, 1.62 V, 125 C | -13.9 | +13.4 | +0.89 | 13.4 |
-| ff, 1.62 V, 125 C | -16.2 | +15.5 | +0.31 | 15.5 |
+Detector bench with no mismatch, finished cells (`signoff sim signoff/mullion_iq.toml detector --corner CORNER --samples 0`, schematic). The bench decides Q 0.2 dB stronger first, then I, then Q again, then equal inputs:
 
-The old design gave -7.9, +3.9 and -2.3 mV at ss, 1.62 V, 125 C. The equal-input residual is now about a tenth of the 0.2 dB signal and positive at every corner, which is 0.02 dB of trim offset. The threshold run of the first detector (design review, finding 4) found the same 0.02 dB.
+| Condition | Q first (mV) | I later (mV) | Q later (mV) | Equal (mV) | margin_mv |
+|---|---|---|---|---|---|
+| tt | +21.5 | -20.8 | +24.5 | +0.20 | 20.8 |
+| ss, 1.62 V, -40 C | +16.3 | -16.3 | +16.1 | +0.81 | 16.1 |
+| ss, 1.62 V, 125 C | +10.5 | -14.1 | +14.6 | +1.54 | 10.5 |
+| ff, 1.62 V, 125 C | +13.3 | -14.9 | +15.3 | -0.53 | 13.3 |
 
-A part of the old residual depended on the LO frequency. At ss, 1.62 V, 125 C it was -3.86, -2.30 and -1.70 mV at 860, 868 and 877 MHz, with a 4 times larger filter capacitor on the squarer's node o changing nothing. The slot edges fall at a different LO phase in each case, so this part comes from charge moved at the edges by the instantaneous LO voltage, which the slot pattern does not twin. It is small beside the new margin, and it varies from decision to decision in the IP, where the LO and the clock are unrelated.
+These include the fixes of the note "Far-from-balance and first decisions" (clamp diodes across Cf, the idle pair's source tied to the dump, a wider reset switch). The first detector gave -7.9 mV (I stronger), +3.9 mV (Q stronger) and -2.3 mV (equal) at ss, 1.62 V, 125 C. The equal-input residual is now below a tenth of the 0.2 dB signal, which is at most 0.02 dB of trim offset.
+
+A part of the old residual depended on the LO frequency. At ss, 1.62 V, 125 C it was -3.86, -2.30 and -1.70 mV at 860, 868 and 877 MHz, with a 4 times larger filter capacitor on the squarer's node o changing nothing. The slot edges fall at a different LO phase in each case, so this part is likely charge moved at the edges by the instantaneous LO voltage, which the slot pattern does not twin. It was not traced further. In the IP it varies from decision to decision, since the LO and the clock are unrelated.
 
 The store settles in about 2 ns after rst rises, with no ringing on the output node or the memory gate (waveform of the bench at ff, 1.62 V, 125 C, plotted and read).
 

@@ -1,6 +1,6 @@
 # Calibration at 868 MHz over mismatch seeds
 
-The calibration loop trims the amplitude of I against Q, and the mismatch of the core, the detector and the sequencer's buffers moves both the balance point and the detector's decisions. loop_868 is therefore run at tt over five mismatch samples from fixed seeds, beside its plain run. Every figure here comes from the schematic (xschem leaf cells and SPICE upper levels with estimated wire loads) simulated by signoff in ngspice, not from an extracted layout.
+The calibration loop trims the amplitude of I against Q, and the mismatch of the core, the detector and the sequencer's buffers moves both the balance point and the detector's decisions. loop_868 is therefore run at tt over five mismatch samples from fixed seeds, beside its plain run. Every figure here comes from the schematic (xschem leaf cells and SPICE upper levels with estimated wire loads) simulated by signoff in ngspice, not from an extracted layout, and from the design as it was before the current memory (see the end of this note).
 
 ## Runs
 
@@ -23,6 +23,6 @@ Runs of loop_868 at tt, res nom, cap nom, 1.8 V, 27 C.
 | sample, seed 5 | 48.8 | 31 | 31 | -0.061 | 0.104 | 1.86 |
 <!-- loop seeds end -->
 
-The table was made by `make loop-seeds CROSSING_CORES=2` (two cores, because a loop_433 run held the third), which took an hour. Its runs use the detector of this version and must be made again once the detector changes now under way are in.
+The table was made by `make loop-seeds CROSSING_CORES=2`, which took an hour. It was made with the first detector (replica and fixed Iref, Cf of 2 pF) and the schematic core with estimated wire loads, before the current memory and the drawn core, and it has not been made again since.
 
 Every sample ends on code 31, as the run without mismatch does, and calibrates within 1.86 us. The image rejection spans 44.8 to 48.8 dB. The amplitude mismatch after trim stays between -0.061 and -0.087 dB in every run, so the spread comes from the phase error after trim (0.045 to 0.324 degrees), which the trim does not touch. The reference core's best code is 30 in seeds 1 and 4, from its own draws.

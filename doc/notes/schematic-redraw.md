@@ -115,3 +115,13 @@ The detector and the integrator loop were simulated from the new sheets with `si
 | stability | phase_margin_deg | 103.4 |
 | stability | pm_integrate_deg | 103.4 |
 | stability | pm_reset_deg | 111.41 |
+
+## Changes after the comparison
+
+Three sheets changed after their netgen comparison, each by hand in the same drawing:
+
+- combiner: MX1 and MX2 tie the idle pair's source to the dump (note "Far-from-balance and first decisions").
+- integrator: the clamp diodes MK1 and MK2 across Cf, and the reset switch MW9, MW10 at 4 um instead of 2 um (same note).
+- rccr_network: the series Q capacitors C5 and C6 turned round, so their bottom plates sit on the a nodes (note "Drawn core").
+
+Their netlists differ from the compared ones by these devices alone. Each changed sheet was rendered and read.

@@ -16,12 +16,12 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The search kept a bit while Q ≥ I, so it truncated. At ff, -40 C and 433 MHz the balance falls near codes 3 to 5, where one step is about 0.5 dB, and image rejection dropped to 27.8 dB.
      - Blocks image_rejection_433 at ff
      - A half-LSB leg in each bank rounds the search. Its sense was then reversed (row 9).
-     - loop_433 and loop_868 print the loop's final code beside the best code of an AC sweep of all 64 codes at the same corner, in the final state. LOOPCODES The logic bench with an ideal detector is tests/test_sequencer.py (row 9). The model sweep from 0.40 to 1.00 GHz is not built yet.
+     - loop_433 and loop_868 print the loop's final code beside the best code of an AC sweep of all 64 codes at the same corner, in the final state. In the sign-off run of ``.ci/run`` on a clean clone, on the extracted core, the loop at 433 MHz ends on the best AC code at tt, ss and ff (10, 14, 6) with 36.9, 38.4 and 35.8 dB. LOOP868 The logic bench with an ideal detector is tests/test_sequencer.py (row 9). The model sweep from 0.40 to 1.00 GHz is not built yet.
    * - 2
      - The OTA offset reached the comparator. A small OTA has σ ≈ 3 mV, while the 0.2 dB signal at ss, 125 C is about 2σ.
      - Blocks detector_sign
      - The comparator compares the integrator output with its own sample taken just after reset opens, so the offset and reset injection cancel.
-     - The detector bench prints residual_mv, the integrator output less its sample at the strobe with equal inputs, and margin_mv. RESIDUALS The first detector missed the sign row at ss, 125 C, and the current memory and the fixes of rows 11 to 14 closed it (notes "Current memory in the squarer" and "Sign test at ss, 125 C").
+     - The detector bench prints residual_mv, the integrator output less its sample at the strobe with equal inputs, and margin_mv. In the sign-off run of ``.ci/run`` on a clean clone, over 30 seeds each, the residual spans -1.4 to +2.3 mV at ss, -40 C and -0.5 to +2.6 mV at ss, 125 C, against least margins of 6.8 and 7.8 mV, and every decision is right. The first detector missed the sign row at ss, 125 C, and the current memory and the fixes of rows 11 to 14 closed it (notes "Current memory in the squarer" and "Sign test at ss, 125 C").
    * - 3
      - Slot edges without a twin. With RST in the S1 state, one tail handover and one mux swap always counted as Q power, 4 to 20 fC against 19 fC of signal.
      - Costs margin, biases the trim
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The benches of the rows held to the extracted core (image rejection, phase error at 1 GHz, swing) ran the schematic core. With 1.0° from layout in place of the budgeted 0.4°, the schematic would pass phase_error_1g at 1.6° while the extracted core misses at 2.6°.
      - Passes rows wrongly
      - loop_433, loop_868 and core_1g must run the extracted iq_core netlist. Until the core is drawn, those four rows stay open in the pending list (extracted_rows) whatever their schematic figure (note "Benches of the extracted-core rows").
-     - iq_core is a listed cell with its layout in signoff/mullion_iq.toml, so loop_433, loop_868 and core_1g run the extracted core (capacitance only), and signoff/iq_core.toml signs the drawn core alone with DRC, LVS, extraction and the phase row (note "Drawn core"). EXTRACTED
+     - iq_core is a listed cell with its layout in signoff/mullion_iq.toml, so loop_433, loop_868 and core_1g run the extracted core (capacitance only), and signoff/iq_core.toml signs the drawn core alone with DRC, LVS, extraction and the phase row (note "Drawn core"). On the extracted core core_1g gives at most 1.04° (ss, 1.62 V, 125 C) and at least 302.6 mV of swing, and loop_433 at least 35.8 dB (ff).
    * - 11
      - With the current memory and Cf of 1 pF, a trial far from balance moves the integrator by about 0.8 V in the two Q slots. At ff the OTA reached its rail, the summing node left virtual ground, and the Cf reversal turned that error into the wrong sign. The loop at 433 MHz and ff kept every trial bit and ended on code 63 with 4.1 dB of image rejection.
      - Blocks image_rejection_433 at ff

@@ -15,40 +15,37 @@ A differential RC-CR network keeps I and Q at 90° at every frequency, and its a
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells and SPICE upper levels, with junction areas and estimated wire loads) simulated in ngspice 45 with the kit's models, and was made by `signoff run signoff/mullion_iq.toml`, the whole run at every corner, on 2026-12-20. No block is drawn yet, so no figure comes from an extracted layout. The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers.
+The rows below were judged by `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone on 2026-12-20, except loop_868 (see below). The core (iq_core) is drawn in Magic and extracted with capacitance only, and loop_433, loop_868, core_1g and the iq_core configuration simulate that extracted netlist. Every other block is simulated from its xschem schematic with junction areas, and the wires between blocks are estimated loads. The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers.
 
-| Row of the specification | Limit | tt | ss | ff | Bench | State |
+| Row | Limit | Worst | Where | Margin | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Image rejection after calibration, 433 MHz | ≥ 28 dB | 41.3 | 50.8 | 37.8 | loop_433 | met on the schematic, open until the extracted core |
-| Image rejection after calibration, 868 MHz | ≥ 28 dB | 48.0 | 42.5 | 56.8 | loop_868 | met on the schematic, open until the extracted core |
-| Calibration done, code steady, after reset release, 433 MHz | ≤ 3 µs | 1.86 | 1.86 | 1.86 | loop_433 | met |
-| Power at 868 MHz, calibration running | ≤ 12 mW | 5.71 | | | loop_868 | met |
-| Quadrature phase error at 1.0 GHz | ≤ 2.0° | 0.03 | 0.13 | 0.26 | core_1g | met on the schematic, open until the extracted core |
-| Output swing at 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | | 400, 390 | | core_1g | met on the schematic, open until the extracted core |
-| Detector sign at 0.2 dB, 30 seeds, 1.62 V, -40 C and 125 C | all right | | 30 of 30, 27 of 30 | | detector | missed, open |
-| Phase margin of the integrator OTA | ≥ 60° | 74.9 | 93.9 | 62.8 | stability | met |
-| Search rounding with an ideal detector, 409 cases (project row) | ≤ 0.5 LSB | 0.4994 | | | rounding | met |
-| Image rejection at 868 MHz (stretch) | ≥ 40 dB | 48.0 | | | loop_868 | met on the schematic |
-| Model against transistors, 64 codes | ≤ 0.15 dB | | | | model | not built |
-| Amplitude mismatch yield over 200 model draws (stretch) | ≥ 99 % | | | | yield | not built |
-| Sequencer bench, reset test, flow and slack | | | | | logic, flow | not built |
+| Image rejection after calibration, 433 MHz | ≥ 28 dB | 35.8 dB | ff | 7.8 dB | extracted core | loop_433 |
+| Image rejection after calibration, 868 MHz | ≥ 28 dB | IRR868W | IRR868C | IRR868M | extracted core | loop_868 |
+| Calibration done, code steady, 433 MHz | ≤ 3 µs | 1.86 µs | every corner | 1.14 µs | extracted core | loop_433 |
+| Power at 868 MHz, calibration running | ≤ 12 mW | PWR mW | tt | PWRM mW | extracted core | loop_868 |
+| Quadrature phase error at 1.0 GHz | ≤ 2.0° | 1.04° | ss, 1.62 V, 125 C | 0.96° | extracted core | core_1g |
+| Output swing at 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | ss, -40 C | 52.6 mV | extracted core | core_1g |
+| Detector sign at 0.2 dB, 30 seeds, 1.62 V, -40 C and 125 C | all right | 60 of 60, least margin 6.8 mV | ss, -40 C | | schematic | detector |
+| Detector sign, 30 seeds, ff, 1.62 V, 125 C (project row) | all right | 30 of 30, least margin 10.7 mV | ff | | schematic | detector |
+| Phase margin of the integrator OTA | ≥ 60° | 74.6° | ff | 14.6° | schematic | stability |
+| Phase error at 1.0 GHz, 40 mismatch seeds at tt (project row) | ≤ 2.0° | PEMM | tt | | extracted core | core_1g |
+| Search rounding with an ideal detector, 409 cases (project row) | ≤ 0.5 LSB | 0.4994 LSB | tt | 0.0006 LSB | logic | rounding |
+| Image rejection at 868 MHz (stretch) | ≥ 40 dB | IRRS | tt | | extracted core | loop_868 |
+| Model against transistors, 64 codes | ≤ 0.15 dB | | | | | not built |
+| Amplitude mismatch yield over 200 model draws (stretch) | ≥ 99 % | | | | | not built |
+| Sequencer bench, reset test, flow and slack | | | | | | not built |
 
-The loop benches also print what the calibration did. At 868 MHz:
+The drawn core alone, in `signoff run signoff/iq_core.toml`, ends SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's full rules, LVS matched (256 devices, 18 ports), 3837 fF of extracted wiring, and a phase error at 1.0 GHz of 0.12° (tt), 0.43° (ss) and 0.25° (ff) against 2.0°.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Final code | 31 | 39 | 23 |
-| Best code of an AC sweep of all 64 codes, same corner | 31 | 40 | 23 |
-| Amplitude mismatch at the first trial code (100000) | -0.16 dB | 1.50 dB | -1.84 dB |
-| Amplitude mismatch after trim | -0.06 dB | 0.12 dB | 0.03 dB |
-| Phase error after trim | 0.18° | 0.31° | 0.02° |
-| Least output swing, peak differential | 411 mV | 407 mV | 415 mV |
+LOOPTABLE
+
+![Layout of iq_core](doc/iq_core_layout.png)
+
+The layout picture is drawn by `make layout-plot` from build/layout/iq_core.gds. The calibration plot below was drawn by tools/plot_loop.py from the loop_868 record at tt of the first circuit (schematic core, first detector), and has not been drawn again for the present design.
 
 ![Calibration at 868 MHz and tt](doc/loop_868_tt.png)
 
-The plot was drawn by tools/plot_loop.py from the loop_868 record at tt of the same run. It shows the search settling on code 31 in six decisions and the outputs in quadrature after done.
-
-Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 125 C, res and cap low). A row with limits at the extracted core is open until the core is drawn, whatever its schematic figure. Every open row and every part not yet built is listed in signoff/pending, which CI prints.
+Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 125 C, res and cap low). Every open row and every part not yet built is listed in signoff/pending, which CI prints.
 
 ## Ports
 

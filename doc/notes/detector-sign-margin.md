@@ -35,3 +35,15 @@ Scratch runs of the testbench with the new cells and the 2 k zero resistor (`sig
 The resistor was then raised to 3 k for the phase margin at ff, which leaves the decisions alone. The figures of the finished cells are those of `signoff run signoff/mullion_iq.toml` (rows detector_sign and detector_sign_fast_hot).
 
 At ss, -40 C the margin spreads more than at 125 C, because the gain of the squarer itself moves with mismatch there: both decisions' differences scale together, from about 10 mV (sample 6) to about 22 mV (sample 28). The least margin of the 30 samples, 4.2 mV, is above the comparator offset of about 3 mV seen in the first attempt, and every decision was right, but this corner keeps the least room.
+
+## Third attempt: the review fixes
+
+The review of the changed detector and the whole-loop run found three more faults, described in the note "Far-from-balance and first decisions": a wrong sign when the integrator clipped far from balance, a first decision that read differently from later ones, and the lvt clamp diodes leaking at 125 C. With the idle pair's source tied to the dump, regular-Vt clamp diodes and the 4 um reset switch, the sign-off run of `.ci/run` on a clean clone gave (schematic, 30 fixed seeds each):
+
+| Condition (1.62 V) | Right | margin_mv | Residual, equal (mV) |
+|---|---|---|---|
+| ss, -40 C | 30 of 30 | 6.8 to 21.2 | -1.4 to +2.3 |
+| ss, 125 C | 30 of 30 | 7.8 to 12.7 | -0.5 to +2.6 |
+| ff, 125 C | 30 of 30 | 10.7 to 14.4 | -3.5 to +0.8 |
+
+The ff row comes from `signoff sim signoff/mullion_iq.toml detector --corner ff --samples 30` on the same cells, which also ran ff at -40 C (30 of 30, margin 15.1 to 33.5 mV). Both rows, detector_sign and detector_sign_fast_hot, are met. The least margin is again at ss, -40 C, where the squarer's gain spreads most with mismatch.

@@ -108,7 +108,7 @@ The best code matches the final code of loop_868 at tt (31). The phase error is 
 
 ## Mismatch of the core at tt
 
-The untrimmed phase error of the core comes from the mismatch between its I and Q branches. The project row phase_error_1g_mismatch holds core_1g's phase error at 1.0 GHz to 2.0 degrees over 40 mismatch samples at tt, from the seeds 1 to 40. In `signoff run` such a row gets runs of its own, drawn from the kit's tt_mm models, and shares none with the rows of core_1g that have no samples. core_1g therefore runs 45 times: 40 samples, and tt, ss, ff and the two swing points without mismatch. `signoff sim signoff/mullion_iq.toml core_1g --corner tt` now runs the samples too, and `--samples 0` leaves them out.
+The untrimmed phase error of the core comes from the mismatch between its I and Q branches. The project row phase_error_1g_mismatch holds core_1g's phase error at 1.0 GHz to 2.0 degrees over mismatch samples at tt from fixed seeds. It first ran 40 samples on the schematic core, with the results below. On the extracted core a sample takes several times longer, so the row now runs 16 seeds (1 to 16) to stay near five minutes of CI. In `signoff run` such a row gets runs of its own, drawn from the kit's tt_mm models, and shares none with the rows of core_1g that have no samples. core_1g therefore runs once per sample, and at tt, ss, ff and the two swing points without mismatch. `signoff sim signoff/mullion_iq.toml core_1g --corner tt` now runs the samples too, and `--samples 0` leaves them out.
 
 `signoff sim signoff/mullion_iq.toml core_1g --corner tt -j 3` gave over the 40 samples:
 

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The search kept a bit while Q ≥ I, so it truncated. At ff, -40 C and 433 MHz the balance falls near codes 3 to 5, where one step is about 0.5 dB, and image rejection dropped to 27.8 dB.
      - Blocks image_rejection_433 at ff
      - A half-LSB leg in each bank rounds the search. Its sense was then reversed (row 9).
-     - loop_433 and loop_868 print the loop's final code beside the best code of an AC sweep of all 64 codes at the same corner, in the final state. In the sign-off run of ``.ci/run`` on a clean clone, on the extracted core, the loop at 433 MHz ends on the best AC code at tt, ss and ff (10, 14, 6) with 36.9, 38.4 and 35.8 dB. LOOP868 The logic bench with an ideal detector is tests/test_sequencer.py (row 9). The model sweep from 0.40 to 1.00 GHz is not built yet.
+     - loop_433 and loop_868 print the loop's final code beside the best code of an AC sweep of all 64 codes at the same corner, in the final state. In the sign-off run of ``.ci/run`` on a clean clone, on the extracted core, the loop at 433 MHz ends on the best AC code at tt, ss and ff (10, 14, 6) with 36.9, 38.4 and 35.8 dB. At 868 MHz the extracted-core loop was not measured in time for this table. The logic bench with an ideal detector is tests/test_sequencer.py (row 9). The model sweep from 0.40 to 1.00 GHz is not built yet.
    * - 2
      - The OTA offset reached the comparator. A small OTA has σ ≈ 3 mV, while the 0.2 dB signal at ss, 125 C is about 2σ.
      - Blocks detector_sign
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - Phase terms were not scaled with frequency, so the typical image rejection at 868 MHz was overstated.
      - Minor, the stretch row
      - Every phase term scales with frequency. 40 dB at tt needs 0.7° or less at 868 MHz.
-     - ``signoff sim signoff/mullion_iq.toml core_1g --corner tt --samples 0 --at flo=868e6`` on the schematic core gives best code 31, 0.117° and 45.7 dB at the best code (note "Crossings of the ranges"). PHASE868
+     - ``signoff sim signoff/mullion_iq.toml core_1g --corner tt --samples 0 --at flo=868e6`` on the schematic core gives best code 31, 0.117° and 45.7 dB at the best code (note "Crossings of the ranges"). loop_868 on the extracted core was not measured in time for this table.
    * - 9
      - The half-LSB leg was on during the trials and off after them, so each trial tested code + 0.5 and the final code was 0.5 to 1.5 LSB low. With balance at x = 3.4 the search ended on code 2, 0.78 dB off, which alone limits image rejection to 27 dB.
      - Blocks image rejection wherever balance falls in the upper part of a step

@@ -20,24 +20,24 @@ The rows below were judged by `signoff run signoff/mullion_iq.toml` and `signoff
 | Row | Limit | Worst | Where | Margin | Netlist | Bench |
 |---|---|---|---|---|---|---|
 | Image rejection after calibration, 433 MHz | ≥ 28 dB | 35.8 dB | ff | 7.8 dB | extracted core | loop_433 |
-| Image rejection after calibration, 868 MHz | ≥ 28 dB | IRR868W | IRR868C | IRR868M | extracted core | loop_868 |
+| Image rejection after calibration, 868 MHz | ≥ 28 dB | not measured | | | extracted core | loop_868 |
 | Calibration done, code steady, 433 MHz | ≤ 3 µs | 1.86 µs | every corner | 1.14 µs | extracted core | loop_433 |
-| Power at 868 MHz, calibration running | ≤ 12 mW | PWR mW | tt | PWRM mW | extracted core | loop_868 |
+| Power at 868 MHz, calibration running | ≤ 12 mW | not measured | | | extracted core | loop_868 |
 | Quadrature phase error at 1.0 GHz | ≤ 2.0° | 1.04° | ss, 1.62 V, 125 C | 0.96° | extracted core | core_1g |
 | Output swing at 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | ss, -40 C | 52.6 mV | extracted core | core_1g |
 | Detector sign at 0.2 dB, 30 seeds, 1.62 V, -40 C and 125 C | all right | 60 of 60, least margin 6.8 mV | ss, -40 C | | schematic | detector |
 | Detector sign, 30 seeds, ff, 1.62 V, 125 C (project row) | all right | 30 of 30, least margin 10.7 mV | ff | | schematic | detector |
 | Phase margin of the integrator OTA | ≥ 60° | 74.6° | ff | 14.6° | schematic | stability |
-| Phase error at 1.0 GHz, 40 mismatch seeds at tt (project row) | ≤ 2.0° | PEMM | tt | | extracted core | core_1g |
+| Phase error at 1.0 GHz, 40 mismatch seeds at tt (project row) | ≤ 2.0° | 0.28° (worst of the first 8 of 16 seeds) | tt | | extracted core | extracted core | core_1g |
 | Search rounding with an ideal detector, 409 cases (project row) | ≤ 0.5 LSB | 0.4994 LSB | tt | 0.0006 LSB | logic | rounding |
-| Image rejection at 868 MHz (stretch) | ≥ 40 dB | IRRS | tt | | extracted core | loop_868 |
+| Image rejection at 868 MHz (stretch) | ≥ 40 dB | not measured | | | extracted core | loop_868 |
 | Model against transistors, 64 codes | ≤ 0.15 dB | | | | | not built |
 | Amplitude mismatch yield over 200 model draws (stretch) | ≥ 99 % | | | | | not built |
 | Sequencer bench, reset test, flow and slack | | | | | | not built |
 
 The drawn core alone, in `signoff run signoff/iq_core.toml`, ends SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's full rules, LVS matched (256 devices, 18 ports), 3837 fF of extracted wiring, and a phase error at 1.0 GHz of 0.12° (tt), 0.43° (ss) and 0.25° (ff) against 2.0°.
 
-LOOPTABLE
+loop_868 on the extracted core was not measured in time for this page. The clean-clone run was made before the loop benches used KLU, and its loop_868 runs were stopped after 73 minutes, so the 868 MHz rows, power and the stretch row have no figure here. They are judged in the sign-off run of CI.
 
 ![Layout of iq_core](doc/iq_core_layout.png)
 
@@ -77,7 +77,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make core-ac`, `make threshold` | recorded runs: AC of iq_core over all codes, and the detector's decision threshold with Q leading and lagging |
 | `make crossings`, `make loop-seeds` | recorded runs: each block's shortest bench at the crossings of the ranges, and loop_868 at tt over five mismatch seeds, each written into its note |
 
-CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`. CITIME
+CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`. A clean clone with an empty HOME ran `.ci/run` for this version until the loop benches got KLU: the iq_core configuration passed in about 13 minutes, and loop_868 without KLU ran over 73 minutes a corner, so the loop benches now use KLU, which ran 2.2 times faster on a short loop with the same waveforms. The full time of the present version was not measured before this page was written, and the CI target of about 30 minutes is not shown to be met.
 
 ## Files
 

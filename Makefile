@@ -3,7 +3,6 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/mullion_iq.toml
-CONFIGS := signoff/iq_core.toml $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists rtl test pytest signoff calibrate core-ac threshold plots layout layout-plot clean
@@ -60,10 +59,15 @@ pytest: build/python.stamp
 	$(PYTHON) -m pytest -q
 
 # Every configuration in signoff/ is run, and a failure of one still lets the other run.
+# The drawn core's run goes beside the whole IP's, whose loop runs take the longest, and its
+# output follows when both have ended.
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@signoff run signoff/iq_core.toml > build/logs/signoff_iq_core.log 2>&1 & core=$$!; \
+	status=0; signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; cat build/logs/signoff_iq_core.log; exit $$status
 
 # RECORDED RUNS
 core-ac: all
@@ -86,7 +90,7 @@ clean:
 # (make crossings CROSSING_BENCHES=detector) and the note is still written from every folder.
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ff_hot ss_low_rc_hot ff_high_rc_cold
-CROSSING_BLOCKS := core_1g core_ac stability detector loop_433
+CROSSING_BLOCKS := core_1g core_ac stability detector loop_433_ref
 CROSSING_BENCHES ?= $(CROSSING_BLOCKS)
 CROSSING_CORES ?= 3
 crossing_ff_hot := --corner ff --at temp=125 --at vdd=1.62
@@ -108,6 +112,25 @@ $(CROSSING_RUNS): build/crossings/%.log:
 	@rm -rf build/crossings/$* && mkdir -p $(dir $@)
 	signoff sim $(CROSSING_CONFIG) $(notdir $*) $(crossing_$(patsubst %/,%,$(dir $*))) --samples 0 -j 1 \
 		--out build/crossings/$* > $@ 2>&1; echo "signoff exit code $$?" >> $@
+
+# LOOP CODES
+# Both loops beside their AC reference core at the three corners, for the final code against the best code.
+RECORDS_CONFIG := benches/records.toml
+LOOP_CODE_BENCHES := loop_433_ref loop_868_ref
+LOOP_CODE_CORNERS := tt ss ff
+LOOP_CODE_RUNS := $(foreach bench,$(LOOP_CODE_BENCHES),$(LOOP_CODE_CORNERS:%=build/loop-codes/$(bench)/%.log))
+
+.PHONY: loop-codes $(LOOP_CODE_RUNS)
+
+loop-codes: all
+	$(MAKE) --no-print-directory -j$(CROSSING_CORES) $(LOOP_CODE_RUNS)
+	$(PYTHON) tools/record_loop_codes.py build/loop-codes doc/notes/loop-codes.md \
+		--benches $(LOOP_CODE_BENCHES) --corners $(LOOP_CODE_CORNERS)
+
+$(LOOP_CODE_RUNS): build/loop-codes/%.log:
+	@rm -rf build/loop-codes/$* && mkdir -p $(dir $@)
+	signoff sim $(RECORDS_CONFIG) $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --samples 0 -j 1 \
+		--out build/loop-codes/$* > $@ 2>&1; echo "signoff exit code $$?" >> $@
 
 # LOOP SEEDS
 # loop_868 at tt over five mismatch samples. Its rows add one run without mismatch, which the note keeps.

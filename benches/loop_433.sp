@@ -4,4 +4,7 @@ mullion-iq calibration loop at 433 MHz
 .param tstop=2.25u
 .param tmax=72p
 .include loop.spice
+.control
+.include loop_calibration.ctl
+.endc
 .end

@@ -4,4 +4,7 @@ mullion-iq calibration loop at 868 MHz
 .param tstop=2.25u
 .param tmax=36p
 .include loop.spice
+.control
+.include loop_calibration.ctl
+.endc
 .end

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tools import record_crossings, record_loop_seeds
+from tools import record_crossings, record_loop_codes, record_loop_seeds
 from tools.run_logs import RunError, conditions, figures, replace_section
 
 HEADER = """* run at {process}, {vdd} V, {temp} C
@@ -120,10 +120,10 @@ def test_note_without_markers_fails(tmp_path):
 
 def loop_runs(out, seeds, irr=41.0):
     base = out / "spec" / "loop_868"
-    run_folder(base / "tt", "best_ac_code = 3.1e+01\n", f"irr_db = 48.0\ncode = 31\nmismatch_db = -0.06\nphase_error_deg = 0.18\nsettle_us = 1.86\n",
+    run_folder(base / "tt", "", f"irr_db = 48.0\ncode = 31\nmismatch_db = -0.06\nphase_error_deg = 0.18\nsettle_us = 1.86\n",
                process="tt", res="nom", vdd=1.8, temp=27)
     for seed in seeds:
-        run_folder(base / f"tt_sample_{seed}", "best_ac_code = 3.0e+01\n",
+        run_folder(base / f"tt_sample_{seed}", "",
                    f"irr_db = {irr}\ncode = 30\nmismatch_db = 0.1\nphase_error_deg = 0.5\nsettle_us = 1.86\n",
                    process="tt", res="nom", vdd=1.8, temp=27, seed=seed, mismatch=1)
 
@@ -134,8 +134,8 @@ def test_loop_seed_note(tmp_path):
     note.write_text("# Seeds\n\n<!-- loop seeds begin -->\n<!-- loop seeds end -->\n")
     assert record_loop_seeds.main([str(tmp_path / "out"), str(note), "--samples", "5"]) == 0
     text = note.read_text()
-    assert "| no mismatch | 48.0 | 31 | 31 | -0.060 | 0.180 | 1.86 |" in text
-    assert "| sample, seed 5 | 41.0 | 30 | 30 | 0.100 | 0.500 | 1.86 |" in text
+    assert "| no mismatch | 48.0 | 31 | -0.060 | 0.180 | 1.86 |" in text
+    assert "| sample, seed 5 | 41.0 | 30 | 0.100 | 0.500 | 1.86 |" in text
     assert text.index("seed 2 |") < text.index("seed 5 |")
 
 
@@ -145,3 +145,29 @@ def test_loop_seeds_short_or_missed_fail(tmp_path):
     loop_runs(tmp_path / "low", range(1, 6), irr=25.0)
     text, problems = record_loop_seeds.record(tmp_path / "low", 5)
     assert len(problems) == 5 and "25.0, missed" in text
+
+
+def code_run(root, bench, corner, code, best, irr=40.0):
+    run_folder(root / bench / corner / "spec" / bench / corner,
+               f"best_ac_code = {best}\nbest_ac_mismatch_db = 0.01\nfinal_ac_code = {code}\nfinal_ac_mismatch_db = 0.05\n",
+               f"irr_db = {irr}\ncode = {code}\nmismatch_db = 0.02\nsettle_us = 1.86\npower_mw = 5.5\n",
+               process=corner, res="nom", vdd=1.8, temp=27)
+
+
+def test_loop_codes_note(tmp_path):
+    code_run(tmp_path / "runs", "loop_433_ref", "tt", 10, 10)
+    code_run(tmp_path / "runs", "loop_433_ref", "ss", 14, 13)
+    note = tmp_path / "note.md"
+    note.write_text("# Codes\n\n<!-- loop codes begin -->\n<!-- loop codes end -->\n")
+    assert record_loop_codes.main([str(tmp_path / "runs"), str(note), "--benches", "loop_433_ref", "--corners", "tt", "ss"]) == 0
+    text = note.read_text()
+    assert "| loop_433_ref | tt | tt, res nom, cap nom, 1.8 V, 27 C | 40.0 | 10 | 10 | 0.050 | 0.010 | 0.020 | 1.86 | 5.50 |" in text
+    assert "loop_433_ref at ss: final code 14 is one step from the best code by AC, 13" in text
+
+
+def test_loop_codes_far_low_or_missing_fail(tmp_path):
+    code_run(tmp_path / "runs", "loop_868_ref", "tt", 31, 28, irr=25.0)
+    text, problems = record_loop_codes.record(tmp_path / "runs", ["loop_868_ref"], ["tt", "ff"])
+    assert "one step" not in text and "25.0, missed" in text
+    assert any("3 steps" in problem for problem in problems)
+    assert any("loop_868_ref at ff gave no result" in problem for problem in problems)

@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tools.run_logs import RunError, conditions, describe, errors, figures, point_folders, replace_section  # noqa: E402
+from tools.run_logs import RunError, conditions, describe, errors, figures, point_folders, record_into_note  # noqa: E402
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "mullion_iq.limits.toml"
 BALANCE_RANGE = (1, 62)  # codes, so that the search has a code on either side of balance
@@ -27,16 +27,19 @@ FIGURES = [
     ("detector", "i_later_mv", "difference, I 0.2 dB stronger, later decision (mV)", 2),
     ("detector", "q_later_mv", "difference, Q 0.2 dB stronger, later decision (mV)", 2),
     ("detector", "residual_mv", "equal-input residual (mV)", 2),
-    ("loop_433", "irr_db", "image rejection at 433 MHz (dB)", 1),
-    ("loop_433", "settle_us", "calibration time (us)", 2),
-    ("loop_433", "code", "final code", 0),
-    ("loop_433", "best_ac_code", "best code by AC", 0),
+    ("loop_433_ref", "irr_db", "image rejection at 433 MHz (dB)", 1),
+    ("loop_433_ref", "settle_us", "calibration time (us)", 2),
+    ("loop_433_ref", "code", "final code", 0),
+    ("loop_433_ref", "best_ac_code", "best code by AC", 0),
 ]
 BALANCE_FIGURES = {("core_1g", "balance_code"), ("core_ac", "balance_code_low")}
 
 
 def limits(path=LIMITS):
-    """{(bench, figure): (min, max)} of the specification's binding rows."""
+    """{(bench, figure): (min, max)} of the specification's binding rows.
+
+    A loop deck with the AC reference (BENCH_ref) is held to the limits of BENCH.
+    """
     found = {}
     for row in tomllib.loads(Path(path).read_text()).get("spec", []):
         if row.get("stretch") or "." not in row.get("figure", ""):
@@ -46,6 +49,7 @@ def limits(path=LIMITS):
         low = row["min"] if "min" in row and (low is None or row["min"] > low) else low
         high = row["max"] if "max" in row and (high is None or row["max"] < high) else high
         found[(bench, figure)] = (low, high)
+        found[(f"{bench}_ref", figure)] = (low, high)
     for key in BALANCE_FIGURES:
         found[key] = BALANCE_RANGE
     return found
@@ -101,6 +105,26 @@ def show_limit(bounds):
     if low is not None and high is not None:
         return f"{low:g} to {high:g}"
     return f"≥ {low:g}" if low is not None else f"≤ {high:g}" if high is not None else ""
+
+
+def judged_cells(values, columns, bounds, bench, name, problems):
+    """A table cell for each (figure, words, digits) of columns, each figure judged against its row's limits.
+
+    A missing or missed figure is added to problems under name.
+    """
+    cells = []
+    for figure, _, digits in columns:
+        value = values.get(figure, math.nan)
+        limit = bounds.get((bench, figure), (None, None))
+        if not math.isfinite(value):
+            cells.append("no value")
+            problems.append(f"{name}: no {figure}")
+        elif within(value, limit):
+            cells.append(f"{value:.{digits}f}")
+        else:
+            cells.append(f"{value:.{digits}f}, missed")
+            problems.append(f"{name}: {figure} is {value:g}, outside {show_limit(limit)}")
+    return cells
 
 
 def show_value(value, digits, bench, figure):
@@ -168,15 +192,7 @@ def main(argv=None):
     parser.add_argument("--crossings", nargs="+", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
     options = parser.parse_args(argv)
-    try:
-        text, problems = record(options.root, options.crossings, options.benches)
-        replace_section(options.note, "crossings", text)
-    except (RunError, OSError) as error:
-        print(f"record_crossings: {error}", file=sys.stderr)
-        return 1
-    print(text)
-    return 1 if problems else 0
-
+    return record_into_note("record_crossings", options.note, "crossings", lambda: record(options.root, options.crossings, options.benches))
 
 if __name__ == "__main__":
     sys.exit(main())

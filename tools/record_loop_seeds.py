@@ -1,11 +1,10 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tools.record_crossings import limits, show_limit, within  # noqa: E402
-from tools.run_logs import RunError, conditions, describe, errors, figures, point_folders, replace_section  # noqa: E402
+from tools.record_crossings import judged_cells, limits  # noqa: E402
+from tools.run_logs import RunError, conditions, describe, errors, figures, point_folders, record_into_note  # noqa: E402
 
 BENCH = "loop_868"
 
@@ -14,7 +13,6 @@ BENCH = "loop_868"
 COLUMNS = [
     ("irr_db", "Image rejection (dB)", 1),
     ("code", "Final code", 0),
-    ("best_ac_code", "Best code by AC", 0),
     ("mismatch_db", "Mismatch after trim (dB)", 3),
     ("phase_error_deg", "Phase error after trim (deg)", 3),
     ("settle_us", "Calibration time (us)", 2),
@@ -36,18 +34,7 @@ def record(out, samples):
             continue
         seen.add(describe(found))
         name = f"sample, seed {found['seed']}" if found["mismatch"] else "no mismatch"
-        cells = []
-        for figure, _, digits in COLUMNS:
-            value = values.get(figure, math.nan)
-            limit = bounds.get((BENCH, figure), (None, None))
-            if not math.isfinite(value):
-                cells.append("no value")
-                problems.append(f"{name}: no {figure}")
-            elif within(value, limit):
-                cells.append(f"{value:.{digits}f}")
-            else:
-                cells.append(f"{value:.{digits}f}, missed")
-                problems.append(f"{name}: {figure} is {value:g}, outside {show_limit(limit)}")
+        cells = judged_cells(values, COLUMNS, bounds, BENCH, name, problems)
         rows.append((found["mismatch"], int(found["seed"]), f"| {name} | " + " | ".join(cells) + " |"))
     drawn = sum(mismatch for mismatch, _, _ in rows)
     if drawn != samples:
@@ -68,15 +55,7 @@ def main(argv=None):
     parser.add_argument("note")
     parser.add_argument("--samples", type=int, required=True)
     options = parser.parse_args(argv)
-    try:
-        text, problems = record(options.out, options.samples)
-        replace_section(options.note, "loop seeds", text)
-    except (RunError, OSError) as error:
-        print(f"record_loop_seeds: {error}", file=sys.stderr)
-        return 1
-    print(text)
-    return 1 if problems else 0
-
+    return record_into_note("record_loop_seeds", options.note, "loop seeds", lambda: record(options.out, options.samples))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -77,3 +78,15 @@ def replace_section(path, name, text):
         raise RunError(f"{path} needs one '{begin}' line and one '{end}' line after it")
     head, rest = note.split(begin)
     path.write_text(f"{head}{begin}\n{text.strip()}\n{end}{rest.split(end)[1]}")
+
+
+def record_into_note(tool, note, section, make):
+    """Exit status of a recorder: make() gives (text, problems), and the text goes into the note's section."""
+    try:
+        text, problems = make()
+        replace_section(note, section, text)
+    except (RunError, OSError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 1 if problems else 0

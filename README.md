@@ -75,7 +75,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make test` | builds everything, runs the Python tests, then `signoff run` on signoff/iq_core.toml and signoff/mullion_iq.toml |
 | `make layout-plot` | draws doc/iq_core_layout.png from the layout |
 | `make core-ac`, `make threshold` | recorded runs: AC of iq_core over all codes, and the detector's decision threshold with Q leading and lagging |
-| `make crossings`, `make loop-seeds` | recorded runs: each block's shortest bench at the crossings of the ranges, and loop_868 at tt over five mismatch seeds, each written into its note |
+| `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`. A clean clone with an empty HOME ran `.ci/run` for this version until the loop benches got KLU: the iq_core configuration passed in about 13 minutes, and loop_868 without KLU ran over 73 minutes a corner, so the loop benches now use KLU, which ran 2.2 times faster on a short loop with the same waveforms. The full time of the present version was not measured before this page was written, and the CI target of about 30 minutes is not shown to be met.
 
@@ -87,7 +87,7 @@ CI runs `.ci/run`, which checks the tools, installs the Python packages and runs
 | spice/ | upper levels: iq_core, detector, sequencer (the d_cosim wrapper) and mullion_iq |
 | layout/ | the Magic script of iq_core and the script of its picture |
 | rtl/ | the sequencer and its cosimulation top |
-| benches/ | ngspice decks, their post scripts, and the configuration of the crossings |
+| benches/ | ngspice decks, their post scripts, and the configurations of the recorded runs (records.toml, crossings.toml) |
 | tools/ | the sine fit (amplitude mismatch, phase error and image rejection from the four outputs) and the scripts that write the recorded runs into their notes |
 | tests/ | pytest tests, the sequencer's Icarus testbench, test cases and the planted faults |
 | signoff/ | the configurations (mullion_iq and iq_core), the copied limits and the pending list |

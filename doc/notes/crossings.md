@@ -8,11 +8,11 @@ The locked corners move transistors and passives together. At ss the devices are
 | ss_low_rc_hot | ss | low | 125 C |
 | ff_high_rc_cold | ff | high | -40 C |
 
-Every figure in this note comes from the schematic (xschem leaf cells and SPICE upper levels) simulated by signoff in ngspice. The core benches and the loop ran before the core was drawn, on the schematic core with its estimated wire loads, and none of the figures comes from an extracted layout.
+The table of results comes from the present design: the detector, stability and loop benches simulate the schematic of the leaf cells, and core_1g, core_ac and the loop simulate iq_core extracted from its layout (capacitance only), since iq_core is listed with its layout. The sections after the results keep earlier runs on the schematic core, and each says so.
 
 ## Runs
 
-`make crossings` runs core_1g, core_ac, stability, detector (no mismatch) and loop_433 once at each crossing, three runs at a time, and then writes the results below with tools/record_crossings.py. The first crossing is the locked ff corner at low supply. The other two pair transistors and passives in a way that no locked corner does, so benches/crossings.toml includes signoff/mullion_iq.toml and adds the corners ss_low_rc and ff_high_rc. It is kept out of signoff/ because CI runs every configuration there in full. Each run is made with `--samples 0 --at temp=T --at vdd=1.62`, which leaves out the detector's mismatch row and folds the temperatures of the swing row into the one run.
+`make crossings` runs core_1g, core_ac, stability, detector (no mismatch) and loop_433_ref (the loop at 433 MHz beside an AC reference core, from benches/records.toml) once at each crossing, three runs at a time, and then writes the results below with tools/record_crossings.py. The first crossing is the locked ff corner at low supply. The other two pair transistors and passives in a way that no locked corner does, so benches/crossings.toml includes benches/records.toml (which includes signoff/mullion_iq.toml) and adds the corners ss_low_rc and ff_high_rc. It is kept out of signoff/ because CI runs every configuration there in full. Each run is made with `--samples 0 --at temp=T --at vdd=1.62`, which leaves out the detector's mismatch row and folds the temperatures of the swing row into the one run.
 
 Every run has its own folder under build/crossings/, so one bench can be run again alone (`make crossings CROSSING_BENCHES=detector`) and the note is then written from the newest folder of each bench. The script reads the transistor, res and cap corners, the supply and the temperature from each run's deck, checks that ngspice analysed at that temperature, and judges each figure against its row of the specification. A bench that was not run or printed no figure is listed below the table, and the target then fails.
 
@@ -29,44 +29,32 @@ The balance code must lie between 1 and 62, so that the search has a code on eit
 
 | Bench | Figure | Limit | ff_hot | ss_low_rc_hot | ff_high_rc_cold |
 |---|---|---|---|---|---|
-| core_1g | phase error at 1.0 GHz (deg) | ≤ 2 | 0.156 | 0.009 | 0.084 |
-| core_1g | least swing at 1.0 GHz (mV) | ≥ 250 | 398 | 377 | 417 |
-| core_1g | balance code at 1.0 GHz | 1 to 62 | 28.64 | 26.62 | 50.82 |
-| core_ac | balance code at 0.40 GHz | 1 to 62 | 4.24 | 3.29 | 13.26 |
-| core_ac | worst quadrature error by AC, 64 codes (deg) |  | 0.44 | 0.73 | 0.38 |
+| core_1g | phase error at 1.0 GHz (deg) | ≤ 2 | 0.077 | 0.093 | 0.329 |
+| core_1g | least swing at 1.0 GHz (mV) | ≥ 250 | 291 | 274 | 320 |
+| core_1g | balance code at 1.0 GHz | 1 to 62 | 29.93 | 27.86 | 52.55 |
+| core_ac | balance code at 0.40 GHz | 1 to 62 | 4.71 | 3.70 | 13.79 |
+| core_ac | worst quadrature error by AC, 64 codes (deg) |  | 2.68 | 2.87 | 2.36 |
 | stability | integrator phase margin (deg) | ≥ 60 | 76.2 | 77.5 | 109.5 |
 | detector | sign right in all three decisions | ≥ 1 | 1 | 1 | 1 |
 | detector | difference, Q 0.2 dB stronger, first decision (mV) |  | 13.26 | 13.48 | 21.74 |
 | detector | difference, I 0.2 dB stronger, later decision (mV) |  | -14.88 | -14.33 | -22.51 |
 | detector | difference, Q 0.2 dB stronger, later decision (mV) |  | 15.26 | 15.01 | 24.53 |
 | detector | equal-input residual (mV) |  | -0.53 | 1.77 | -0.36 |
-| loop_433 | image rejection at 433 MHz (dB) | ≥ 28 | not run | 40.1 | not run |
-| loop_433 | calibration time (us) | ≤ 3 | not run | 1.86 | not run |
-| loop_433 | final code |  | not run | 5 | not run |
-| loop_433 | best code by AC |  | not run | 5 | not run |
+| loop_433_ref | image rejection at 433 MHz (dB) | ≥ 28 | 36.6 | 37.7 | 37.1 |
+| loop_433_ref | calibration time (us) | ≤ 3 | 1.86 | 1.86 | 1.86 |
+| loop_433_ref | final code |  | 6 | 5 | 16 |
+| loop_433_ref | best code by AC |  | 6 | 5 | 16 |
 
-Missed, failed or not run:
-
-- ff_hot: loop_433 was not run
-- ff_high_rc_cold: loop_433 was not run
+Every figure is within its limit.
 <!-- crossings end -->
 
-The table above was made by these commands:
+The table above was made by `make crossings CROSSING_CORES=3` on the present tree, with the cores shared with two runs of loop_868. It took 38 minutes. The loop at 433 MHz was then run under the bench name loop_433, whose deck held the AC reference core before it moved into the deck of loop_433_ref; its folders were renamed to loop_433_ref, and `python3 tools/record_crossings.py build/crossings doc/notes/crossings.md --crossings ff_hot ss_low_rc_hot ff_high_rc_cold --benches core_1g core_ac stability detector loop_433_ref` wrote the table. The circuit and the calibration are those of loop_433_ref; the one line that deck adds since, the AC mismatch at the final code, is not in these runs.
 
-| Part | Command | Design |
-|---|---|---|
-| core_1g, core_ac | `make crossings CROSSING_BENCHES="core_1g core_ac"` | schematic core before the drawn core |
-| stability, detector | `make crossings CROSSING_BENCHES="detector stability"` | the detector as it is now |
-| loop_433 at ss_low_rc_hot | `make build/crossings/ss_low_rc_hot/loop_433.log CROSSING_BENCHES=loop_433` | the first detector and the schematic core |
-| the table, after each of the above | `python3 tools/record_crossings.py build/crossings doc/notes/crossings.md --crossings ff_hot ss_low_rc_hot ff_high_rc_cold --benches core_1g core_ac stability detector loop_433` | |
-
-loop_433 is not run at ff_hot and ff_high_rc_cold, and the run at ss_low_rc_hot predates the current memory and the drawn core. With the extracted core a loop run took over 35 minutes on the shared machine, and those runs were stopped to leave the cores to the whole sign-off run. The crossings item stays open in the pending list until the three loop runs are made with the current design.
-
-Every core and stability figure is inside its limit. The phase margin at ff_hot is the closest to its row, at 76.2 against 60 degrees. The detector decides right at all three crossings, with at least 13.3 mV in the right direction and an equal-input residual of 1.8 mV at most. The first detector left only 2.8 to 3.6 mV there, against residuals of -3.0 and -3.1 mV at the two hot crossings. At ss_low_rc_hot the loop at 433 MHz ended on code 5, the best code by AC, with 40.1 dB of image rejection.
+Every figure is inside its limit. At every crossing the loop at 433 MHz ends on the best code by AC, with 36.6 to 37.7 dB of image rejection, within 1.86 us. The phase margin at ff_hot is the closest to its row, at 76.2 against 60 degrees. The detector decides right at all three crossings, with at least 13.3 mV in the right direction and an equal-input residual of 1.8 mV at most; the first detector left only 2.8 to 3.6 mV there. On the extracted core the least swing at 1.0 GHz is 274 mV (ss_low_rc_hot), against 377 mV on the schematic core with its wire estimates, and the worst quadrature error by AC over the 64 codes, each at its own balance frequency (no row), rises from 0.44 to 0.73 degrees on the schematic core to 2.36 to 2.87 degrees. The loop's phase error after trim at 433 MHz is 1.4 to 1.7 degrees at the crossings (loop_433_ref's phase_error_deg), and the image rejection above holds it.
 
 ## Balance codes
 
-The design review (row 6) asks for room in the trim range at both band edges. The crossings lie inside the codes of the locked corners:
+The design review (row 6) asks for room in the trim range at both band edges. These balance codes come from the schematic core with its wire estimates, before the core was drawn; on the extracted core the crossings give 27.86 to 52.55 at 1.0 GHz and 3.70 to 13.79 at 0.40 GHz (table above). On the schematic core the crossings lie inside the codes of the locked corners:
 
 | Condition | At 1.0 GHz (core_1g) | At 0.40 GHz (core_ac) |
 |---|---|---|

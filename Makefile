@@ -76,10 +76,13 @@ core-ac: all
 threshold: all
 	signoff sim $(CONFIG) detector_threshold --corner tt
 
-# Run make calibrate first: the plot is drawn from its record.
+# Run make calibrate first: the plot is drawn from its record, or from another record of loop_868 at tt
+# (make plots LOOP_RECORD=build/signoff/mullion_iq/spec/loop_868/tt/loop.dat after make test).
+LOOP_RECORD ?= build/signoff/mullion_iq.sim.loop_868/spec/loop_868/tt/loop.dat
+
 plots: build/python.stamp
-	$(PYTHON) tools/plot_loop.py build/signoff/mullion_iq.sim.loop_868/spec/loop_868/tt/loop.dat doc/loop_868_tt.png \
-		--vdd 1.8 --title "loop_868 at tt, schematic"
+	$(PYTHON) tools/plot_loop.py $(LOOP_RECORD) doc/loop_868_tt.png \
+		--vdd 1.8 --title "loop_868 at tt, extracted core"
 
 clean:
 	rm -rf build

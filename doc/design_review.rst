@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The search kept a bit while Q ≥ I, so it truncated. At ff, -40 C and 433 MHz the balance falls near codes 3 to 5, where one step is about 0.5 dB, and image rejection dropped to 27.8 dB.
      - Blocks image_rejection_433 at ff
      - A half-LSB leg in each bank rounds the search. Its sense was then reversed (row 9).
-     - loop_433 and loop_868 print the loop's final code beside the best code of an AC sweep of all 64 codes at the same corner, in the final state. In the sign-off run of ``.ci/run`` on a clean clone, on the extracted core, the loop at 433 MHz ends on the best AC code at tt, ss and ff (10, 14, 6) with 36.9, 38.4 and 35.8 dB. At 868 MHz the extracted-core loop was not measured in time for this table. The logic bench with an ideal detector is tests/test_sequencer.py (row 9). The model sweep from 0.40 to 1.00 GHz is not built yet.
+     - loop_433_ref and loop_868_ref print the loop's final code beside the best code of an AC sweep of all 64 codes of a second core at the same corner, in the final state. ``make loop-codes`` runs both at tt, ss and ff on the extracted core (note "Final code against the best code by AC"): every final code is the best code by AC, 10, 14 and 6 at 433 MHz with 36.9, 38.4 and 35.8 dB, and 32, 41 and 24 at 868 MHz with 46.3, 50.4 and 43.5 dB. At the three crossings loop_433_ref ends on the best code as well (note "Crossings of the ranges"). The logic bench with an ideal detector is tests/test_sequencer.py (row 9). The model sweep from 0.40 to 1.00 GHz is not built yet.
    * - 2
      - The OTA offset reached the comparator. A small OTA has σ ≈ 3 mV, while the 0.2 dB signal at ss, 125 C is about 2σ.
      - Blocks detector_sign
@@ -51,17 +51,17 @@ The plan was reviewed before any circuit work by reading the specification and t
      - Phase terms were not scaled with frequency, so the typical image rejection at 868 MHz was overstated.
      - Minor, the stretch row
      - Every phase term scales with frequency. 40 dB at tt needs 0.7° or less at 868 MHz.
-     - ``signoff sim signoff/mullion_iq.toml core_1g --corner tt --samples 0 --at flo=868e6`` on the schematic core gives best code 31, 0.117° and 45.7 dB at the best code (note "Crossings of the ranges"). loop_868 on the extracted core was not measured in time for this table.
+     - ``signoff sim signoff/mullion_iq.toml core_1g --corner tt --samples 0 --at flo=868e6`` on the schematic core gives best code 31, 0.117° and 45.7 dB at the best code (note "Crossings of the ranges"). On the extracted core, loop_868_ref at tt in ``make loop-codes`` ends on code 32 with a phase error after trim of 0.42° and 46.3 dB, inside the 0.7°.
    * - 9
      - The half-LSB leg was on during the trials and off after them, so each trial tested code + 0.5 and the final code was 0.5 to 1.5 LSB low. With balance at x = 3.4 the search ended on code 2, 0.78 dB off, which alone limits image rejection to 27 dB.
      - Blocks image rejection wherever balance falls in the upper part of a step
      - The leg is off during the trials and on from done, so the search ends on floor(x) and the setting floor(x) + 0.5 lies within 0.5 LSB of x (note "Half-LSB leg runs the other way round").
-     - The project row search_rounding (bench rounding, the sequencer's Icarus testbench with an ideal detector) holds the final setting within 0.5 LSB of x. In ``signoff sim signoff/mullion_iq.toml rounding`` the worst of 409 cases is 0.4994 LSB, x = 3.4 ends on code 3, and x = 32.83 and 32.40 both end on code 32 (setting 32.5). tests/test_sequencer.py runs the same testbench. The loop benches compare the loop's code with the best AC code in the final state (row 1).
+     - The project row search_rounding (bench rounding, the sequencer's Icarus testbench with an ideal detector) holds the final setting within 0.5 LSB of x. In ``signoff sim signoff/mullion_iq.toml rounding`` the worst of 409 cases is 0.4994 LSB, x = 3.4 ends on code 3, and x = 32.83 and 32.40 both end on code 32 (setting 32.5). tests/test_sequencer.py runs the same testbench. The loop decks with an AC reference compare the loop's code with the best AC code in the final state (row 1).
    * - 10
      - The benches of the rows held to the extracted core (image rejection, phase error at 1 GHz, swing) ran the schematic core. With 1.0° from layout in place of the budgeted 0.4°, the schematic would pass phase_error_1g at 1.6° while the extracted core misses at 2.6°.
      - Passes rows wrongly
      - loop_433, loop_868 and core_1g must run the extracted iq_core netlist. Until the core is drawn, those four rows stay open in the pending list (extracted_rows) whatever their schematic figure (note "Benches of the extracted-core rows").
-     - iq_core is a listed cell with its layout in signoff/mullion_iq.toml, so loop_433, loop_868 and core_1g run the extracted core (capacitance only), and signoff/iq_core.toml signs the drawn core alone with DRC, LVS, extraction and the phase row (note "Drawn core"). On the extracted core core_1g gives at most 1.04° (ss, 1.62 V, 125 C) and at least 302.6 mV of swing, and loop_433 at least 35.8 dB (ff).
+     - iq_core is a listed cell with its layout in signoff/mullion_iq.toml, so loop_433, loop_868 and core_1g run the extracted core (capacitance only), and signoff/iq_core.toml signs the drawn core alone with DRC, LVS, extraction and the phase row (note "Drawn core"). On the extracted core, in the sign-off run of ``.ci/run`` on a clean clone on 2026-12-21, core_1g gives at most 1.04° (ss, 1.62 V, 125 C) and at least 302.6 mV of swing, loop_433 at least 35.8 dB (ff) and loop_868 at least 43.5 dB (ff).
    * - 11
      - With the current memory and Cf of 1 pF, a trial far from balance moves the integrator by about 0.8 V in the two Q slots. At ff the OTA reached its rail, the summing node left virtual ground, and the Cf reversal turned that error into the wrong sign. The loop at 433 MHz and ff kept every trial bit and ended on code 63 with 4.1 dB of image rejection.
      - Blocks image_rejection_433 at ff

@@ -15,33 +15,33 @@ A differential RC-CR network keeps I and Q at 90° at every frequency, and its a
 
 ## Results
 
-The rows below were judged by `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone on 2026-12-20, except loop_868 (see below). The core (iq_core) is drawn in Magic and extracted with capacitance only, and loop_433, loop_868, core_1g and the iq_core configuration simulate that extracted netlist. Every other block is simulated from its xschem schematic with junction areas, and the wires between blocks are estimated loads. The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers.
+The rows below were judged by `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Loop decks of CI without the AC reference core"). The core (iq_core) is drawn in Magic and extracted with capacitance only, and loop_433, loop_868, core_1g and the iq_core configuration simulate that extracted netlist. Every other block is simulated from its xschem schematic with junction areas, and the wires between blocks are estimated loads. The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers. The detector margins (the lesser integrator difference of a seed in the right direction) were read from the runs' logs of the same sign-off run.
 
 | Row | Limit | Worst | Where | Margin | Netlist | Bench |
 |---|---|---|---|---|---|---|
 | Image rejection after calibration, 433 MHz | ≥ 28 dB | 35.8 dB | ff | 7.8 dB | extracted core | loop_433 |
-| Image rejection after calibration, 868 MHz | ≥ 28 dB | not measured | | | extracted core | loop_868 |
+| Image rejection after calibration, 868 MHz | ≥ 28 dB | 43.5 dB | ff | 15.5 dB | extracted core | loop_868 |
 | Calibration done, code steady, 433 MHz | ≤ 3 µs | 1.86 µs | every corner | 1.14 µs | extracted core | loop_433 |
-| Power at 868 MHz, calibration running | ≤ 12 mW | not measured | | | extracted core | loop_868 |
-| Quadrature phase error at 1.0 GHz | ≤ 2.0° | 1.04° | ss, 1.62 V, 125 C | 0.96° | extracted core | core_1g |
+| Power at 868 MHz, calibration running | ≤ 12 mW | 5.49 mW | tt | 6.51 mW | extracted core | loop_868 |
+| Quadrature phase error at 1.0 GHz | ≤ 2.0° | 0.43° at the row's corners; 1.04° at ss, 1.62 V, 125 C (swing run) | ss | 1.57°; 0.96° | extracted core | core_1g |
 | Output swing at 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | ss, -40 C | 52.6 mV | extracted core | core_1g |
-| Detector sign at 0.2 dB, 30 seeds, 1.62 V, -40 C and 125 C | all right | 60 of 60, least margin 6.8 mV | ss, -40 C | | schematic | detector |
-| Detector sign, 30 seeds, ff, 1.62 V, 125 C (project row) | all right | 30 of 30, least margin 10.7 mV | ff | | schematic | detector |
+| Detector sign at 0.2 dB, 30 seeds, 1.62 V, -40 C and 125 C | all right | 60 of 60, least margin 6.8 mV | ss, -40 C (sample 24) | | schematic | detector |
+| Detector sign, 30 seeds, ff, 1.62 V, 125 C (project row) | all right | 30 of 30, least margin 10.7 mV | ff (sample 5) | | schematic | detector |
 | Phase margin of the integrator OTA | ≥ 60° | 74.6° | ff | 14.6° | schematic | stability |
-| Phase error at 1.0 GHz, 16 mismatch seeds at tt (project row) | ≤ 2.0° | 0.28° (worst of the first 8 seeds) | tt | 1.72° | extracted core | core_1g |
+| Phase error at 1.0 GHz, 16 mismatch seeds at tt (project row) | ≤ 2.0° | 0.28° | tt, sample 1 | 1.72° | extracted core | core_1g |
 | Search rounding with an ideal detector, 409 cases (project row) | ≤ 0.5 LSB | 0.4994 LSB | tt | 0.0006 LSB | logic | rounding |
-| Image rejection at 868 MHz (stretch) | ≥ 40 dB | not measured | | | extracted core | loop_868 |
+| Image rejection at 868 MHz (stretch) | ≥ 40 dB | 46.3 dB | tt | 6.3 dB | extracted core | loop_868 |
 | Model against transistors, 64 codes | ≤ 0.15 dB | | | | | not built |
 | Amplitude mismatch yield over 200 model draws (stretch) | ≥ 99 % | | | | | not built |
 | Sequencer bench, reset test, flow and slack | | | | | | not built |
 
 The drawn core alone, in `signoff run signoff/iq_core.toml`, ends SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's full rules, LVS matched (256 devices, 18 ports), 3837 fF of extracted wiring, and a phase error at 1.0 GHz of 0.12° (tt), 0.43° (ss) and 0.25° (ff) against 2.0°.
 
-loop_868 on the extracted core was not measured in time for this page. The clean-clone run was made before the loop benches used KLU, and its loop_868 runs were stopped after 73 minutes, so the 868 MHz rows, power and the stretch row have no figure here. They are judged in the sign-off run of CI.
+In the recorded runs of `make loop-codes` (note "Final code against the best code by AC"), the loop ends on the best code of an AC sweep of all 64 codes at both frequencies and all three corners, on the extracted core. `make crossings` (note "Crossings of the ranges") runs each block's shortest bench at three crossings of the transistor and passive corners at 1.62 V, with every figure inside its limit, and `make loop-seeds` (note "Calibration at 868 MHz over mismatch seeds") gives 44.5 to 48.4 dB at 868 MHz and tt over five mismatch seeds, all on code 32.
 
 ![Layout of iq_core](doc/iq_core_layout.png)
 
-The layout picture is drawn by `make layout-plot` from build/layout/iq_core.gds. The calibration plot below was drawn by tools/plot_loop.py from the loop_868 record at tt of the first circuit (schematic core, first detector), and has not been drawn again for the present design.
+The layout picture is drawn by `make layout-plot` from build/layout/iq_core.gds. The calibration plot below was drawn by `make plots LOOP_RECORD=...` from the loop_868 record at tt of the same sign-off run (extracted core): the search tries 32, 48, 40, 36, 34 and 33, and ends on 32 with 46.3 dB.
 
 ![Calibration at 868 MHz and tt](doc/loop_868_tt.png)
 
@@ -77,7 +77,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make core-ac`, `make threshold` | recorded runs: AC of iq_core over all codes, and the detector's decision threshold with Q leading and lagging |
 | `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 
-CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`. A clean clone with an empty HOME ran `.ci/run` for this version until the loop benches got KLU: the iq_core configuration passed in about 13 minutes, and loop_868 without KLU ran over 73 minutes a corner, so the loop benches now use KLU, which ran 2.2 times faster on a short loop with the same waveforms. The full time of the present version was not measured before this page was written, and the CI target of about 30 minutes is not shown to be met.
+CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 1753 s (29 min 13 s, as it printed) on 2026-12-21; the spec check of mullion_iq took 1720 s of it, and the sign-off of iq_core ran beside it (its spec check 337 s). The longest single runs are loop_868's, 14 to 15 minutes each there, and the 90 detector runs of about 50 s each fill the cores beside them.
 
 ## Files
 

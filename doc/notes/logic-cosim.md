@@ -19,4 +19,4 @@ Every analysis re-initialises the d_cosim instance, and libvvp can start only on
 | `tran`, `reset`, then `ac` | both correct, same messages | voided |
 | `ac`, then `tran` | `ac` correct, the sequencer never runs in `tran` | voided |
 
-The loop benches need an AC sweep of a reference core beside the calibration, so the sequencer now runs as a Verilator library built by ngspice's vlnggen script (build/rtl/sequencer_cosim.so). The same scratch deck with `tran` and then `ac` ran clean under signoff with it: the search ended on code 17 at x = 17.5, done rose on the 38th edge, and the RC read 0.70711 in the `ac`. The Icarus image is still what tests/test_sequencer.py runs.
+The loop decks with an AC reference (now loop_433_ref and loop_868_ref, outside CI) need an AC sweep of a reference core beside the calibration, so the sequencer now runs as a Verilator library built by ngspice's vlnggen script (build/rtl/sequencer_cosim.so). The same scratch deck with `tran` and then `ac` ran clean under signoff with it: the search ended on code 17 at x = 17.5, done rose on the 38th edge, and the RC read 0.70711 in the `ac`. The Icarus image is still what tests/test_sequencer.py runs.

@@ -74,6 +74,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make calibrate` | runs one calibration at tt and 868 MHz and prints its results |
 | `make test` | builds everything, runs the Python tests, then `signoff run` on signoff/iq_core.toml and signoff/mullion_iq.toml |
 | `make layout-plot` | draws doc/iq_core_layout.png from the layout |
+| `make plots` | draws doc/loop_868_tt.png from the record of `make calibrate`, or from the record that LOOP_RECORD names |
 | `make core-ac`, `make threshold` | recorded runs: AC of iq_core over all codes, and the detector's decision threshold with Q leading and lagging |
 | `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 

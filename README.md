@@ -78,7 +78,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make core-ac`, `make threshold` | recorded runs: AC of iq_core over all codes, and the detector's decision threshold with Q leading and lagging |
 | `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 
-CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 1753 s (29 min 13 s, as it printed) on 2026-12-21; the spec check of mullion_iq took 1720 s of it, and the sign-off of iq_core ran beside it (its spec check 337 s). The longest single runs are loop_868's, 14 to 15 minutes each there, and the 90 detector runs of about 50 s each fill the cores beside them.
+CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 1753 s (29 min 13 s, as it printed) on 2026-12-21; the spec check of mullion_iq took 1720 s of it, and the sign-off of iq_core ran beside it (its spec check 337 s). A second clean-clone run, at commit "Cosimulation note: the loop decks with the AC reference are the _ref decks", took 1979 s (33 min), with every row figure the same. The longest single runs are loop_868's, 14 to 15 minutes each there, and the 90 detector runs of about 50 s each fill the cores beside them.
 
 ## Files
 

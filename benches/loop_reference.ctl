@@ -6,4 +6,3 @@ set ip = ip_ac in = in_ac qp = qp_ac qn = qn_ac
 let best_ac_code = best_code
 let best_ac_mismatch_db = mismatch[best_code]
 print best_ac_code best_ac_mismatch_db
-

@@ -194,5 +194,6 @@ def main(argv=None):
     options = parser.parse_args(argv)
     return record_into_note("record_crossings", options.note, "crossings", lambda: record(options.root, options.crossings, options.benches))
 
+
 if __name__ == "__main__":
     sys.exit(main())

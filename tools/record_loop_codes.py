@@ -65,5 +65,6 @@ def main(argv=None):
     return record_into_note("record_loop_codes", options.note, "loop codes",
                             lambda: record(options.root, options.benches, options.corners))
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -57,5 +57,6 @@ def main(argv=None):
     options = parser.parse_args(argv)
     return record_into_note("record_loop_seeds", options.note, "loop seeds", lambda: record(options.out, options.samples))
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: all netlists rtl test pytest signoff calibrate core-ac threshold plots layout layout-plot clean
 
-all: build/python.stamp netlists rtl layout
+all: build/python.stamp netlists rtl layout model
 
 build/python.stamp: requirements.txt
 	@mkdir -p build
@@ -144,3 +144,71 @@ loop-seeds: all
 	signoff sim $(CONFIG) loop_868 --corner tt --samples $(LOOP_SEEDS) -j $(CROSSING_CORES) \
 		--out build/loop-seeds > build/loop-seeds.log 2>&1; echo "signoff exit code $$?" >> build/loop-seeds.log
 	$(PYTHON) tools/record_loop_seeds.py build/loop-seeds doc/notes/loop-seeds.md --samples $(LOOP_SEEDS)
+
+# MODEL
+# The model bench compiles the Verilog-A source into its own run folder too, so a bench never
+# runs a stale build. The parameter files are committed for the benches built on the model.
+MODEL_CORNERS := tt ss ff
+
+.PHONY: model model-params yield
+
+model: build/model/mullion_iq.osdi
+
+build/model/mullion_iq.osdi: model/mullion_iq.va
+	@mkdir -p build/model
+	openvaf model/mullion_iq.va -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# One corner at a time, since each run already starts three ngspice processes.
+model-params: all
+	@for corner in $(MODEL_CORNERS); do \
+		rm -rf build/model-params/$$corner; mkdir -p build/model-params; \
+		signoff sim $(CONFIG) model --corner $$corner --out build/model-params/$$corner \
+			> build/model-params/$$corner.log 2>&1 || { tail -20 build/model-params/$$corner.log; exit 1; }; \
+		cp build/model-params/$$corner/spec/model/$$corner/model_params.spice model/params_$$corner.spice || exit 1; \
+		grep "mismatch_error_db" build/model-params/$$corner.log; \
+	done
+
+# The yield bench runs at ss, the corner of its row. Its result is written into its note, and its
+# spreads are kept for the benches that draw the model.
+yield: all
+	@rm -rf build/model-yield
+	signoff sim $(CONFIG) yield --corner ss --out build/model-yield > build/model-yield.log 2>&1; \
+		echo "signoff exit code $$?" >> build/model-yield.log
+	$(PYTHON) model/record_yield.py build/model-yield doc/notes/trim-yield.md
+	cp build/model-yield/spec/yield/ss/spreads.spice model/spreads_ss.spice
+
+# LOGIC AND FLOW
+# The stock OpenROAD flow on the sequencer, routed and timed at its slow and fast corners.
+# Its work goes to build/flow, and the flow bench runs the same script in its own folder.
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/flow.py build/flow
+
+# DATASHEET
+# Recorded runs for the datasheet, at tt unless named. The records stay in DATASHEET_RUNS, and
+# the plots are drawn into doc/. MODEL_CODES and MODEL_BAND add the model's curves once it is run.
+DATASHEET_RUNS ?= build/datasheet
+DATASHEET_CORNERS := tt ss ff
+MODEL_CODES ?=
+MODEL_BAND ?=
+
+.PHONY: noise power datasheet-plots
+
+noise: all
+	@rm -rf $(DATASHEET_RUNS)/noise $(DATASHEET_RUNS)/detector
+	signoff sim $(RECORDS_CONFIG) detector_noise --corner tt --out $(DATASHEET_RUNS)/noise
+	signoff sim $(CONFIG) detector --corner tt --samples 0 --out $(DATASHEET_RUNS)/detector
+
+power: all
+	@rm -rf $(DATASHEET_RUNS)/power
+	signoff sim $(RECORDS_CONFIG) power_blocks --corner tt --out $(DATASHEET_RUNS)/power
+
+datasheet-plots: all
+	@for corner in $(DATASHEET_CORNERS); do \
+		rm -rf $(DATASHEET_RUNS)/band_$$corner; \
+		signoff sim $(RECORDS_CONFIG) core_band --corner $$corner --out $(DATASHEET_RUNS)/band_$$corner || exit 1; \
+	done
+	$(PYTHON) tools/plot_datasheet.py --out doc --table $(DATASHEET_RUNS)/band_table.md \
+		$(foreach corner,$(DATASHEET_CORNERS),--band $(corner)=$(DATASHEET_RUNS)/band_$(corner)/spec/core_band/$(corner)/core_band.dat) \
+		$(if $(MODEL_CODES),--model-codes $(MODEL_CODES)) $(if $(MODEL_BAND),--model-band $(MODEL_BAND))

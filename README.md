@@ -66,16 +66,20 @@ After rst_n rises, two clocks synchronise the reset and six decisions of six slo
 
 ## Running
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, xschem, Magic, Netgen, KLayout, GNU make and Python 3 with numpy, matplotlib and pytest (requirements.txt). The sky130A PDK must lie under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While signoff/pending holds rows, the run of signoff/mullion_iq.toml ends with SIGNOFF OPEN.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and its vlnggen script, OpenVAF, Verilator, Icarus Verilog, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD, GNU make and Python 3 with numpy, matplotlib and pytest (requirements.txt). The sky130A PDK must lie under `$PDK_ROOT`, and OpenROAD-flow-scripts' flow folder under `$FLOW_HOME`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While signoff/pending holds rows, the run of signoff/mullion_iq.toml ends with SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the sequencer library and the core's layout (build/layout/iq_core.gds) |
+| `make` | builds the netlists, the sequencer library, the core's layout (build/layout/iq_core.gds) and the Verilog-A model (build/model/mullion_iq.osdi) |
 | `make calibrate` | runs one calibration at tt and 868 MHz and prints its results |
 | `make test` | builds everything, runs the Python tests, then `signoff run` on signoff/iq_core.toml and signoff/mullion_iq.toml |
 | `make layout-plot` | draws doc/iq_core_layout.png from the layout |
 | `make plots` | draws doc/loop_868_tt.png from the record of `make calibrate`, or from the record that LOOP_RECORD names |
 | `make core-ac`, `make threshold` | recorded runs: AC of iq_core over all codes, and the detector's decision threshold with Q leading and lagging |
+| `make model-params` | runs the model bench at tt, ss and ff and writes the fitted parameters into model/params_*.spice |
+| `make yield` | the 200-draw trim yield of the model at ss, written into its note |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow, with its slack at the slow and fast corners |
+| `make model-band`, `make datasheet-plots`, `make noise`, `make power` | recorded runs of the datasheet: the model across the band at tt, ss and ff, the AC band records of the extracted core and the datasheet's plots, the detector's decision noise estimate from .noise, and the power by block |
 | `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 1753 s (29 min 13 s, as it printed) on 2026-12-21; the spec check of mullion_iq took 1720 s of it, and the sign-off of iq_core ran beside it (its spec check 337 s). A second clean-clone run, at commit "Cosimulation note: the loop decks with the AC reference are the _ref decks", took 1979 s (33 min), with every row figure the same. The longest single runs are loop_868's, 14 to 15 minutes each there, and the 90 detector runs of about 50 s each fill the cores beside them.
@@ -88,8 +92,10 @@ CI runs `.ci/run`, which checks the tools, installs the Python packages and runs
 | spice/ | upper levels: iq_core, detector, sequencer (the d_cosim wrapper) and mullion_iq |
 | layout/ | the Magic script of iq_core and the script of its picture |
 | rtl/ | the sequencer and its cosimulation top |
+| model/ | the Verilog-A model of network, followers and detector, its fitting from block benches, and the fitted parameters of each corner |
+| flow/ | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | benches/ | ngspice decks, their post scripts, and the configurations of the recorded runs (records.toml, crossings.toml) |
 | tools/ | the sine fit (amplitude mismatch, phase error and image rejection from the four outputs) and the scripts that write the recorded runs into their notes |
 | tests/ | pytest tests, the sequencer's Icarus testbench, test cases and the planted faults |
 | signoff/ | the configurations (mullion_iq and iq_core), the copied limits and the pending list |
-| doc/ | the design review table, the design notes and the layout picture |
+| doc/ | the datasheet, the design review table, the design notes and the plots |

@@ -187,13 +187,12 @@ flow:
 
 # DATASHEET
 # Recorded runs for the datasheet, at tt unless named. The records stay in DATASHEET_RUNS, and
-# the plots are drawn into doc/. MODEL_CODES and MODEL_BAND add the model's curves once it is run.
+# the plots are drawn into doc/ with the model's curves of model-band under the transistor points.
 DATASHEET_RUNS ?= build/datasheet
 DATASHEET_CORNERS := tt ss ff
-MODEL_CODES ?=
-MODEL_BAND ?=
+MODEL_BAND_RUN := $(DATASHEET_RUNS)/model_band
 
-.PHONY: noise power datasheet-plots
+.PHONY: noise power model-band datasheet-plots
 
 noise: all
 	@rm -rf $(DATASHEET_RUNS)/noise $(DATASHEET_RUNS)/detector
@@ -204,11 +203,18 @@ power: all
 	@rm -rf $(DATASHEET_RUNS)/power
 	signoff sim $(RECORDS_CONFIG) power_blocks --corner tt --out $(DATASHEET_RUNS)/power
 
-datasheet-plots: all
+# The model alone by AC at the three corners' parameter files and at the ends of the RC spread.
+# It runs in seconds, without signoff.
+model-band:
+	@rm -rf $(MODEL_BAND_RUN)
+	$(PYTHON) model/band.py $(MODEL_BAND_RUN)
+
+datasheet-plots: all model-band
 	@for corner in $(DATASHEET_CORNERS); do \
 		rm -rf $(DATASHEET_RUNS)/band_$$corner; \
 		signoff sim $(RECORDS_CONFIG) core_band --corner $$corner --out $(DATASHEET_RUNS)/band_$$corner || exit 1; \
 	done
 	$(PYTHON) tools/plot_datasheet.py --out doc --table $(DATASHEET_RUNS)/band_table.md \
-		$(foreach corner,$(DATASHEET_CORNERS),--band $(corner)=$(DATASHEET_RUNS)/band_$(corner)/spec/core_band/$(corner)/core_band.dat) \
-		$(if $(MODEL_CODES),--model-codes $(MODEL_CODES)) $(if $(MODEL_BAND),--model-band $(MODEL_BAND))
+		$(foreach corner,$(DATASHEET_CORNERS),--band $(corner)=$(DATASHEET_RUNS)/band_$(corner)/spec/core_band/$(corner)/core_band.dat \
+			--model-codes $(corner)=$(MODEL_BAND_RUN)/model_codes_$(corner).dat \
+			--model-band $(corner)=$(MODEL_BAND_RUN)/model_band_$(corner).dat)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading the specification and the plan alone, with worked cases at the worst corners and the budgets computed again. Each fault that could be shown with a failing case is listed below with its fix and the run that covers it. A second reading of the plan added two more cases (rows 9 and 10). The current memory changed the detector's architecture, so the changed design was read again by one reviewer who had only the specification and the design, and who hunted failing cases at the worst corner. Its two faults are rows 12 and 13, and rows 11 and 14 are faults of the same change found by the whole-loop and sign runs. Figures are from the schematic at tt unless the row says otherwise, and each names the command that made it.
+The plan was reviewed before any circuit work by reading the specification and the plan alone, with worked cases at the worst corners and the budgets computed again. Each fault that could be shown with a failing case is listed below with its fix and the run that covers it. A second reading of the plan added two more cases (rows 9 and 10). The current memory changed the detector's architecture, so the changed design was read again by one reviewer who had only the specification and the design, and who hunted failing cases at the worst corner. Its two faults are rows 12 and 13, and rows 11 and 14 are faults of the same change found by the whole-loop and sign runs. Row 15 was found by the detector's noise estimate, made for the datasheet. Figures are from the schematic at tt unless the row says otherwise, and each names the command that made it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The search kept a bit while Q ≥ I, so it truncated. At ff, -40 C and 433 MHz the balance falls near codes 3 to 5, where one step is about 0.5 dB, and image rejection dropped to 27.8 dB.
      - Blocks image_rejection_433 at ff
      - A half-LSB leg in each bank rounds the search. Its sense was then reversed (row 9).
-     - loop_433_ref and loop_868_ref print the loop's final code beside the best code of an AC sweep of all 64 codes of a second core at the same corner, in the final state. ``make loop-codes`` runs both at tt, ss and ff on the extracted core (note "Final code against the best code by AC"): every final code is the best code by AC, 10, 14 and 6 at 433 MHz with 36.9, 38.4 and 35.8 dB, and 32, 41 and 24 at 868 MHz with 46.3, 50.4 and 43.5 dB. At the three crossings loop_433_ref ends on the best code as well (note "Crossings of the ranges"). The logic bench with an ideal detector is tests/test_sequencer.py (row 9). The model sweep from 0.40 to 1.00 GHz is not built yet.
+     - loop_433_ref and loop_868_ref print the loop's final code beside the best code of an AC sweep of all 64 codes of a second core at the same corner, in the final state. ``make loop-codes`` runs both at tt, ss and ff on the extracted core (note "Final code against the best code by AC"): every final code is the best code by AC, 10, 14 and 6 at 433 MHz with 36.9, 38.4 and 35.8 dB, and 32, 41 and 24 at 868 MHz with 46.3, 50.4 and 43.5 dB. At the three crossings loop_433_ref ends on the best code as well (note "Crossings of the ranges"). The logic bench with an ideal detector is tests/test_sequencer.py (row 9), and the logic bench around the model ends within one step of the model's best code at 0.40 to 1.00 GHz and three corners (note "Sequencer around the model"). ``make model-band`` sweeps the model from 0.40 to 1.00 GHz at RC 0.73, 0.82, 1, 1.21 and 1.36 of tt with its own search: codes 2 to 56, every case at least 33.4 dB after trim and at most 0.233 dB of mismatch (note "The model across the band").
    * - 2
      - The OTA offset reached the comparator. A small OTA has σ ≈ 3 mV, while the 0.2 dB signal at ss, 125 C is about 2σ.
      - Blocks detector_sign
@@ -82,3 +82,8 @@ The plan was reviewed before any circuit work by reading the specification and t
      - Blocks detector_sign_fast_hot
      - Regular-Vt diodes (pfet_01v8), which leak too little to matter and still clamp at ff, where the clipping happens.
      - Row detector_sign_fast_hot in ``signoff run signoff/mullion_iq.toml``. The three failing samples rerun with regular diodes gave margins of 11.0 to 12.7 mV.
+   * - 15
+     - The detector's decision noise, estimated from .noise, is 9.55 mV rms at the comparator input at ss, 1.62 V, -40 C, against 16.1 mV for 0.2 dB without mismatch and 6.8 mV for the mismatch seed with the least margin. A decision at exactly 0.2 dB then goes wrong about once in 20, and about once in four for that seed. Most of the noise is the bias cell's reference and mirror devices, passed to the integrator in the squarer's current.
+     - Costs margin
+     - None yet. Larger bias devices or a low-pass filter on the squarer's bias line would lower the dominant term, but a filter must settle within the first slot after each power-up of the detector. Neither has been tried.
+     - ``make noise`` (note "Decision noise of the detector"). ``make model-band`` replays the model's search with this noise on every decision: every search at tt, ss and ff stays at or above 28 dB (least 31.7 dB), and with the ss noise scaled to stand for the least-margin seed 99.6 % do at the worst frequency (note "The model across the band"). The transistor loops run without noise.

@@ -68,12 +68,13 @@ def trimmed_mismatch(found, freqs, gain, residual):
     return result
 
 
-# MODEL DECK
-def draw_deck(params_file, model_file, osdi, set_code, vdd, freq_groups):
-    """The model alone at every code, half leg off and on, by AC at each group of frequencies
-    (start, stop, points). The mixer gates and the detector taps are capacitors here."""
+# MODEL DECKS
+def code_sweep(title, params_file, model_file, osdi, set_code, vdd, body):
+    """Deck of the model alone for AC over every code, half leg off and on, with body run at each
+    code: LO behind 100 ohm, trim sources behind 500 ohm, and the mixer gates and the detector
+    taps as capacitors."""
     lines = [
-        "mullion-iq model draw over all codes",
+        title,
         f".param vdd={vdd}",
         f".include {params_file}",
         f".include {model_file}",
@@ -100,23 +101,7 @@ def draw_deck(params_file, model_file, osdi, set_code, vdd, freq_groups):
         "  let code = 0",
         "  while code < 64",
         f"    .include {set_code}",
-    ]
-    for start, stop, points in freq_groups:
-        lines += [
-            f"    ac lin {points} {start:g} {stop:g}",
-            "    let ai = mag(v(ip) - v(in))",
-            "    let aq = mag(v(qp) - v(qn))",
-            "    let fr = real(frequency)",
-        ]
-        for index in range(points):
-            lines += [
-                f"    let a = ai[{index}]",
-                f"    let q = aq[{index}]",
-                f"    let f = fr[{index}]",
-                '    echo "amp $&code $&half $&f $&a $&q"',
-            ]
-        lines.append("    destroy")
-    lines += [
+        *body,
         "    let code = code + 1",
         "  end",
         "  let half = half + 1",
@@ -125,3 +110,25 @@ def draw_deck(params_file, model_file, osdi, set_code, vdd, freq_groups):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def draw_deck(params_file, model_file, osdi, set_code, vdd, freq_groups):
+    """The model alone at every code, half leg off and on, by AC at each group of frequencies
+    (start, stop, points)."""
+    body = []
+    for start, stop, points in freq_groups:
+        body += [
+            f"    ac lin {points} {start:g} {stop:g}",
+            "    let ai = mag(v(ip) - v(in))",
+            "    let aq = mag(v(qp) - v(qn))",
+            "    let fr = real(frequency)",
+        ]
+        for index in range(points):
+            body += [
+                f"    let a = ai[{index}]",
+                f"    let q = aq[{index}]",
+                f"    let f = fr[{index}]",
+                '    echo "amp $&code $&half $&f $&a $&q"',
+            ]
+        body.append("    destroy")
+    return code_sweep("mullion-iq model draw over all codes", params_file, model_file, osdi, set_code, vdd, body)

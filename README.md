@@ -13,6 +13,8 @@ A differential RC-CR network keeps I and Q at 90° at every frequency, and its a
                     sequencer ◄── cmp ── StrongARM ◄── integrator (Cf reversed per slot) ◄── squarer
 ```
 
+The [datasheet](doc/datasheet.md) gives the ports, the electrical characteristics at every corner, the calibration timing, the power by block, the detector's noise estimate, the Verilog-A model with its fitted parameters, the logic's checks and the curves across the band.
+
 ## Results
 
 The rows below were judged by `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Loop decks of CI without the AC reference core"). The core (iq_core) is drawn in Magic and extracted with capacitance only, and loop_433, loop_868, core_1g and the iq_core configuration simulate that extracted netlist. Every other block is simulated from its xschem schematic with junction areas, and the wires between blocks are estimated loads. The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers. The detector margins (the lesser integrator difference of a seed in the right direction) were read from the runs' logs of the same sign-off run.
@@ -31,9 +33,12 @@ The rows below were judged by `signoff run signoff/mullion_iq.toml` and `signoff
 | Phase error at 1.0 GHz, 16 mismatch seeds at tt (project row) | ≤ 2.0° | 0.28° | tt, sample 1 | 1.72° | extracted core | core_1g |
 | Search rounding with an ideal detector, 409 cases (project row) | ≤ 0.5 LSB | 0.4994 LSB | tt | 0.0006 LSB | logic | rounding |
 | Image rejection at 868 MHz (stretch) | ≥ 40 dB | 46.3 dB | tt | 6.3 dB | extracted core | loop_868 |
-| Model against transistors, 64 codes | ≤ 0.15 dB | | | | | not built |
-| Amplitude mismatch yield over 200 model draws (stretch) | ≥ 99 % | | | | | not built |
-| Sequencer bench, reset test, flow and slack | | | | | | not built |
+| Model against the extracted core, Q over I at 64 codes, 868 MHz | ≤ 0.15 dB | 0.112 dB | tt, code 15 | 0.038 dB | model and extracted core | model |
+| Amplitude mismatch after trim within 0.5 dB, 200 model draws at 1.62 V, 0.40 to 1.00 GHz (stretch) | ≥ 99 % | 100 % (worst draw 0.086 dB) | ss | 1 % | model | yield |
+| Sequencer closed around the model, 45 cases over the band, three corners and mismatch draws | 0 failures | 0 | | | RTL and model | logic |
+| Unknown outputs after reset, Icarus | 0 | 0 of 3223 samples | | | RTL | logic |
+| Router violations of the sequencer, stock OpenROAD flow, sky130hd | 0 | 0 | | | routed layout | flow |
+| Setup and hold slack, 5 % derate | ≥ 0 ns | 12.051 and 0.879 ns slow, 14.004 and 0.190 ns fast | hold at fast | 0.190 ns | routed layout | flow |
 
 The drawn core alone, in `signoff run signoff/iq_core.toml`, ends SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's full rules, LVS matched (256 devices, 18 ports), 3837 fF of extracted wiring, and a phase error at 1.0 GHz of 0.12° (tt), 0.43° (ss) and 0.25° (ff) against 2.0°.
 

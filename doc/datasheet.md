@@ -1,0 +1,180 @@
+# mullion-iq datasheet
+
+mullion-iq is a wideband quadrature LO generator in SKY130. It turns a differential LO of 0.4 to 1.0 GHz into I and Q gate drive for a passive mixer, with at least 28 dB of image rejection after calibration, on 1.62 to 1.98 V from -40 to 125 C.
+
+A differential RC-CR network keeps I and Q at 90° at every frequency. Their amplitudes are equal where the trimmed R meets 1/(ωC), and one 6-bit code sets the res_high_po banks of both branches. NMOS source followers drive the mixer's gates (150 fF per side). After reset, a code-modulated detector measures the power difference between I and Q at the outputs, and a successive-approximation search in the sequencer sets the code in under 2 µs. The detector is then powered down and the code holds.
+
+```
+ lo_p/lo_n ── Cin ─┬─ I bank (series R) ── C to ground ── follower ──┬────────────── ip/in
+ 1.0 V pk diff     │                                                 │
+ behind 100 Ω      └─ C (series) ── Q bank (shunt R) ──── follower ──┼──┬─────────── qp/qn
+                         ▲ trim[5:0], half                           │  │
+                         │                             taps ──► mux (I, Q or park) ──► pair A / pair B
+                    sequencer ◄── cmp ── StrongARM ◄── integrator (Cf reversed per slot) ◄── squarer
+```
+
+The detector sends I alone or Q alone into one squarer, alternately through each of the combiner's two input pairs. A correlating integrator adds the I slots and subtracts the Q slots, so the squarer's offset and gain and the pairs' mismatch cancel. A current memory in the squarer stores its output in the reset slot, and only the difference from it is integrated. A StrongARM comparator hands the sign to the search.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| lo_p, lo_n | input | LO, 1.0 V peak differential behind 100 Ω, AC-coupled inside |
+| ip, in, qp, qn | output | mixer gate drive, 150 fF per side, DC about 0.45 V |
+| ibias | input | 10 µA reference current, sunk |
+| clk | input | 20 MHz code clock, CMOS levels |
+| rst_n | input | active low, its rising edge starts a calibration |
+| done | output | high once the code is final |
+| t0 to t5 | output | trim code read back, t0 the LSB |
+
+## Electrical characteristics
+
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 125 C, res and cap low). Min and Max are taken over the corners that the row names, and Typ is tt. The worst figure of each row is the one that comes closest to its limit.
+
+The sign-off figures come from `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml` on a clean clone (the run of the project's results table, commit "Loop decks of CI without the AC reference core"). Where that run gave only the worst corner, the other corners are from `make loop-codes` (loop_433_ref and loop_868_ref, the same loops beside an AC reference core, note "Final code against the best code by AC"). The band figures come from `make datasheet-plots` (AC of the extracted core, with the trim code that the search gives for an ideal detector) and from `make model-band` (AC of the model, with the code that the search gives on the model detector). The model and yield figures come from single runs of the benches model and yield on the working tree, not yet from a clean-clone sign-off run, and each row names its run.
+
+| Parameter | Conditions | Limit | Min | Typ | Max | Worst at | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|
+| Image rejection after calibration | 433 MHz, every corner | ≥ 28 dB | 35.8 dB | 36.9 dB | 38.4 dB | ff | extracted core | sign-off loop_433 (ff); loop-codes (tt, ss) |
+| Image rejection after calibration | 868 MHz, every corner | ≥ 28 dB | 43.5 dB | 46.3 dB | 50.4 dB | ff | extracted core | sign-off loop_868 (ff, tt); loop-codes (ss) |
+| Image rejection after calibration (stretch) | 868 MHz, tt | ≥ 40 dB | | 46.3 dB | | tt | extracted core | sign-off loop_868 |
+| Image rejection after trim, by AC | 0.40 to 1.00 GHz, every corner | | 33.9 dB | 34.7 dB (least at tt) | | ff, 0.40 GHz | extracted core | datasheet-plots |
+| Amplitude mismatch after trim, by AC | 0.40 to 1.00 GHz, every corner | | | 0.162 dB (largest at tt) | 0.185 dB | ff, 0.40 GHz | extracted core | datasheet-plots |
+| Calibration done, code steady | 433 MHz, every corner | ≤ 3 µs | 1.86 µs | 1.86 µs | 1.86 µs | every corner | extracted core | sign-off loop_433 |
+| Quadrature phase error | 1.0 GHz, every corner | ≤ 2.0° | 0.12° | 0.12° | 0.43° | ss | extracted core | sign-off iq_core and core_1g |
+| Quadrature phase error | 1.0 GHz, ss, 1.62 V, 125 C | ≤ 2.0° | | | 1.04° | ss, 125 C | extracted core | sign-off core_1g (swing run) |
+| Quadrature phase error, 16 mismatch seeds | 1.0 GHz, tt | ≤ 2.0° | | | 0.28° | sample 1 | extracted core | sign-off core_1g |
+| Quadrature phase error at the trimmed code, by AC | 0.40 to 1.00 GHz, every corner | | | 2.08° (largest at tt) | 2.08° | tt, 0.40 GHz | extracted core | datasheet-plots |
+| Output swing, peak differential per channel | 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | not run | | ss, -40 C | extracted core | sign-off core_1g |
+| Power, calibration running | 868 MHz, tt | ≤ 12 mW | 4.68 mW (ss) | 5.49 mW | 6.33 mW (ff) | tt (row) | extracted core | sign-off loop_868 (tt); loop-codes (ss, ff) |
+| Detector sign at 0.2 dB, 30 seeds | 868 MHz, ss, 1.62 V, -40 C and 125 C | all right | least margin 6.8 mV | 20.8 mV (tt, no mismatch) | 60 of 60 | ss, -40 C, sample 24 | schematic | sign-off detector; noise (tt) |
+| Detector sign at 0.2 dB, 30 seeds | 868 MHz, ff, 1.62 V, 125 C | all right | least margin 10.7 mV | | 30 of 30 | sample 5 | schematic | sign-off detector |
+| Detector decision noise, estimate | 868 MHz, no LO, by .noise | | 5.22 mV rms (tt) | 5.22 mV rms | 9.55 mV rms | ss, -40 C | schematic | noise |
+| Phase margin of the integrator OTA | every corner | ≥ 60° | 74.6° | | | ff | schematic | sign-off stability |
+| Search rounding, ideal detector, 409 cases | logic | ≤ 0.5 LSB | | | 0.4994 LSB | tt | logic | sign-off rounding |
+| Model against the extracted core, Q over I at 64 codes | 868 MHz, tt, by AC | ≤ 0.15 dB | | 0.112 dB | | code 15 | model and extracted core | bench model at tt (`make model-params`) |
+| Amplitude mismatch after trim, 200 model draws (stretch) | 1.62 V, ss, 0.40 to 1.00 GHz | ≥ 99 % within 0.5 dB | 100 % | | | draw 140 at 400 MHz, 0.086 dB | model | bench yield at ss (`make yield`) |
+| Image rejection after trim, model by AC | 0.40 to 1.00 GHz, every corner | | 34.0 dB | 36.3 dB (least at tt) | | ff, 0.40 GHz | model | model-band |
+
+The output swing row gives only the worst case (ss, -40 C), because the sign-off summary kept no other figure and no separate run was made. The phase margin row gives only the worst corner for the same reason.
+
+The model row is judged at tt. The same bench at ss and ff, in the runs of `make model-params` that wrote the committed parameter files, gave 0.097 dB (code 31) and 0.148 dB (code 15). The yield row's draws move the model's resistor units, switches, base legs, bias resistors and capacitors with spreads taken from 16 seeded runs of the network's parts. The kit's mismatch of the MIM capacitors is only about 0.03 %, so the draws move the balance by well under one step and the worst figure is set by the rounding at ss (note "Amplitude mismatch after trim over model draws").
+
+The band rows by AC are small-signal figures of the extracted core at the code that an ideal detector would choose. They are not rows of the specification. At 868 MHz and tt the AC gives 41.8 dB where the calibration transient gives 46.3 dB, on the same code 32 with the same AC mismatch (-0.089 dB), so the difference lies in the phase, which the AC reads as 0.73° at that code. The AC phase error passes 2.0° at 0.40 GHz and tt (2.08°), where the specification sets no phase limit, and the image rejection there is still 34.7 dB.
+
+## Calibration timing
+
+A calibration starts on the rising edge of rst_n. Two clocks synchronise the reset, and six decisions of six 50 ns slots follow, most significant bit first. Each decision runs these slots:
+
+| Slot | Input to the squarer | Integrator | What happens |
+|---|---|---|---|
+| RST | I through pair B | reset, then sampled | the trial code is applied, and the squarer's memory stores its current |
+| S1 | I through pair A | integrates, Cf + | |
+| S2 | Q through pair B | integrates, Cf − | |
+| S3 | Q through pair A | integrates, Cf − | |
+| S4 | I through pair B | integrates, Cf + | |
+| CMP | I through pair B | holds | the comparator is strobed, and cmp = 1 (I stronger) clears the trial bit |
+
+The half-LSB leg of each bank is off during the trials and turns on when done rises, so the final setting is code + 0.5 and the search rounds. done rises on the 38th clock edge after rst_n, 1.86 µs after its release in every loop run, the detector is then powered down and the code holds. The first trial is code 32.
+
+![Calibration at 868 MHz and tt](loop_868_tt.png)
+
+The plot is loop_868 at tt from the clean-clone sign-off run (extracted core). The search tries 32, 48, 40, 36, 34 and 33 and ends on 32, with 46.3 dB.
+
+## Power by block
+
+`make power` runs the IP at tt and 868 MHz with one supply for each block, over the first two decisions of a calibration (note "Power by block").
+
+| Block | Netlist | Current (µA) | Power (mW) |
+|---|---|---|---|
+| I and Q followers (iq_core) | extracted | 2262 | 4.072 |
+| Integrator | schematic | 341 | 0.614 |
+| Combiner | schematic | 210 | 0.379 |
+| Squarer | schematic | 146 | 0.262 |
+| Bias cell | schematic | 86 | 0.156 |
+| Sequencer output buffers | hd cells | 1.8 | 0.003 |
+| Comparator | schematic | 0.6 | 0.001 |
+| Sum | | 3049 | 5.487 |
+
+The sum matches the 5.49 mW of loop_868 at tt. The sequencer's logic acts through d_cosim and is not counted.
+
+## Detector decision noise
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the decision noise is an estimate from .noise at the operating points of the integrating and holding slots (`make noise`, note "Decision noise of the detector"). It is taken at the comparator input and set against the integrator difference that 0.2 dB between I and Q makes there.
+
+| Corner | Rms noise (mV) | Signal at 0.2 dB, no mismatch (mV) | Signal / noise | P(wrong sign) | Noise as I/Q difference (dB rms) |
+|---|---|---|---|---|---|
+| tt | 5.22 | 20.8 | 3.98 | 3 × 10⁻⁵ | 0.050 |
+| ss, -40 C | 9.55 | 16.1 | 1.69 | 0.05 | 0.12 |
+| ss, 125 C | 4.08 | 10.5 | 2.57 | 0.005 | 0.078 |
+
+Against the least margin of the mismatch seeds (6.8 mV at ss, -40 C), the same noise gives a wrong sign about once in four decisions at exactly 0.2 dB. The current into the integrator carries most of the noise, and most of that comes from the bias cell's reference and mirror devices. The estimate leaves out the LO, the slot switching, the latch's regeneration, and supply and reference noise. The error that it puts on the balance point (0.05 to 0.12 dB rms) lies inside the trim's half step at 868 MHz (0.13 dB). The transistor loops run without noise. `make model-band` replays the model's search 2000 times at each frequency with this noise on every decision (note "The model across the band"): every search at tt, ss and ff stays at or above 28 dB, the least being 31.7 dB (ff, 750 MHz). With the ss noise scaled by 16.1/6.8 to stand for the least-margin seed, 99.6 % of the searches at the worst frequency (925 MHz) reach 28 dB and the least gives 27.0 dB.
+
+## Across the band
+
+The plots are drawn by `make datasheet-plots`. The points are an AC sweep of the extracted core over all 64 codes at 15 frequencies at tt, ss and ff (benches/core_band.sp, half leg on). The trimmed code at each frequency is the one that the search would end on with an ideal detector, the largest code whose setting lies at or below the balance point, so that code + 0.5 lies nearest it. At 433 and 868 MHz these are exactly the final codes of the calibration loops at all three corners (10, 14, 6 and 32, 41, 24). Before trim means code 32 held in the final state.
+
+The lines are the model alone by AC at 27 frequencies from 0.40 to 1.00 GHz, each corner with its own parameter file, run by `make model-band` (note "The model across the band"). There the search is replayed on the model detector's decision, with the trials at the half leg off and the final setting at the half leg on. The model reads Q over I 0.04 to 0.15 dB below the extracted core, so its search ends on the same code or one below. Its least image rejection after trim is 36.3, 37.5 and 34.0 dB at tt, ss and ff, against 34.7, 36.2 and 33.9 dB on the extracted core.
+
+The same run covers the ends of the RC spread that the trim range is sized for. The parameter files of ss and ff give RC products (C3 times the unit resistance) of 1.21 and 0.82 of tt, so two further cases scale the tt file's poly resistors and MIM capacitors to 0.73 and 1.36 of tt. The model then trims to codes 2 to 24 and 15 to 56 across the band, with at least 33.4 dB of image rejection after trim (0.40 GHz, RC 0.73) and at most 0.233 dB of mismatch.
+
+![Amplitude mismatch against code at 868 MHz](datasheet_mismatch_868.png)
+
+![Phase error at the trimmed code](datasheet_phase_error.png)
+
+![Image rejection before and after trim](datasheet_irr.png)
+
+## Model
+
+The Verilog-A model (model/mullion_iq.va, subcircuits iq_core_model and detector_model in model/iq_model.spice) stands for the network, the followers and the detector in the benches built on it. `make model-params` fits its parameters at each corner from block benches of the schematic cells, adds the extracted core's wiring capacitors onto the elements that they land on, and writes model/params_tt.spice, params_ss.spice and params_ff.spice (note "Verilog-A model of the core and detector"). The main parameters, side p (side n is the same without mismatch):
+
+| Parameter | Element | tt | ss | ff |
+|---|---|---|---|---|
+| Unit resistance (Ω) | leg of bit 1, ileg_p1_r | 7490 | 8035 | 6983 |
+| Switch on resistance, bit 5 (Ω) | ileg_p5_ron | 18.36 | 20.08 | 18.49 |
+| Switch on resistance, bit 0 (Ω) | ileg_p0_ron | 614.1 | 690.7 | 624.1 |
+| C1, input (fF) | cin_p | 4177 | 4675 | 3706 |
+| C3, I to ground (fF) | ci_p | 499.9 | 564.1 | 439.6 |
+| C5, series Q (fF) | cq_p | 499.9 | 564.1 | 439.6 |
+| Bias conductance of the network (µS) | gbias_p | 100.1 | 93.39 | 107.3 |
+| Base leg of a bank (µS) | ibase_p_g | 734.3 | 684.5 | 787.6 |
+| Follower gain | sf_gain | 0.853 | 0.840 | 0.870 |
+| Follower output resistance (Ω) | sf_rout | 143.9 | 127.5 | 166.4 |
+| Follower coupling capacitor (fF) | sf_ip_cc | 522.7 | 586.9 | 462.4 |
+| Follower gate capacitance, I and Q (fF) | sf_ip_cg, sf_qp_cg | 55.3, 65.5 | 55.4, 65.5 | 55.4, 65.5 |
+| Detector gain (V/V²) | det_gain | 7.403 | 5.634 | 5.154 |
+| Detector residual (mV) | det_residual | 1.533 | -0.320 | -1.081 |
+| Capacitance of a, i and q to ground (fF) | cpar_a_p, cpar_i_p, cpar_q_p | 128.5, 95.2, 63.7 | 128.8, 95.4, 63.9 | 128.2, 94.9, 63.5 |
+| Capacitance from a to q (fF) | cpar_aq_p | 23.0 | 23.0 | 23.0 |
+
+The detector gain is the integrator difference at the strobe for each V² of Aq² − Ai² (peak differential), and the residual is that difference with equal inputs. The capacitances to ground and from a to q are lumped, and hold the extracted wiring with the schematic devices' own capacitance.
+
+## Logic
+
+The sequencer (rtl/sequencer.sv) is checked in two benches that run without corners. The figures come from single runs on the working tree, not yet from a clean-clone sign-off run.
+
+| Check | Result | Run |
+|---|---|---|
+| Closed loop around the model, 45 cases | 0 failures, done at 1951.3 ns in every case | bench logic, `signoff sim signoff/mullion_iq.toml logic --corner tt` |
+| Reset test in Icarus, rst_n asserted before the first clock, during a search and at done | 0 unknown outputs in 3223 samples | bench logic, same run |
+| Router violations, sky130hd, stock OpenROAD flow, routed | 0 | bench flow (`make flow`) |
+| Setup and hold slack, slow corner (ss_n40C_1v60) | 12.051 ns, 0.879 ns | bench flow |
+| Setup and hold slack, fast corner (ff_n40C_1v95) | 14.004 ns, 0.190 ns | bench flow |
+
+The closed loop runs the sequencer as the Verilator library of the transistor benches, around iq_core_model and detector_model in ngspice, with the parameters of tt, ss and ff, each nominal and with two mismatch draws, at 0.40, 0.55, 0.70, 0.868 and 1.00 GHz. A case fails when its final code is more than one step from the code whose final setting is nearest balance by the model's own AC, when done rises later than the 38th clock edge, or when the code moves after done (note "Sequencer around the model"). The reset test samples every output 1 ns after each clock edge and counts each x or z (note "Reset test of the sequencer").
+
+The flow is timed on the extracted parasitics at 20 MHz with a derate of 0.95 early and 1.05 late. The kit has no library at 1.62 V, so the slow corner is at 1.60 V. Synthesis gives 82 cells with 23 flops, placed in an 80 × 80 µm die. The flow stops before LVS, since the flow's `make lvs` fails as installed (note "Sequencer through the OpenROAD flow").
+
+## Layout
+
+The core (network, switch banks and both followers) is drawn in Magic with the I and Q branches in common centroid. It passes the kit's KLayout DRC deck and Magic's full rules, and LVS matches with 256 devices and 18 ports. Its extraction is capacitance only (3837 fF of wiring). The picture is drawn by `make layout-plot`.
+
+![Layout of iq_core](iq_core_layout.png)
+
+## Not yet run
+
+- A clean-clone sign-off run of the benches model, yield, logic and flow.
+- LVS of the sequencer's routed layout.
+- The transistor calibration loop with noise (ngspice's devices are silent in a transient), and the detector noise with the LO running.
+- Power at ss and ff by block, and the output swing at tt and ff.

@@ -123,7 +123,10 @@ def draw_deck(params_file, model_file, osdi, set_code, vdd, freq_groups):
             "    let aq = mag(v(qp) - v(qn))",
             "    let fr = real(frequency)",
         ]
-        for index in range(points):
+        # ngspice can't index a vector of length one, so a single point is printed whole
+        if points == 1:
+            body.append('    echo "amp $&code $&half $&fr $&ai $&aq"')
+        for index in range(points if points > 1 else 0):
             body += [
                 f"    let a = ai[{index}]",
                 f"    let q = aq[{index}]",

@@ -17,7 +17,7 @@ The [datasheet](doc/datasheet.md) gives the ports, the electrical characteristic
 
 ## Results
 
-The rows below were judged by `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Loop decks of CI without the AC reference core"). The core (iq_core) is drawn in Magic and extracted with capacitance only, and loop_433, loop_868, core_1g and the iq_core configuration simulate that extracted netlist. Every other block is simulated from its xschem schematic with junction areas, and the wires between blocks are estimated loads. The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers. The detector margins (the lesser integrator difference of a seed in the right direction) were read from the runs' logs of the same sign-off run.
+The rows below were judged by `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Datasheet with the model across the band, the model's search with decision noise, design review row 15, README results of the model, logic and flow"). Both ended SIGNOFF PASS, with signoff/pending empty and every planted fault caught. The core (iq_core) is drawn in Magic and extracted with capacitance only, and loop_433, loop_868, core_1g and the iq_core configuration simulate that extracted netlist. Every other block is simulated from its xschem schematic with junction areas, and the wires between blocks are estimated loads. The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers. The detector margins (the lesser integrator difference of a seed in the right direction) were read from the runs' logs of the same sign-off run.
 
 | Row | Limit | Worst | Where | Margin | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make model-band`, `make datasheet-plots`, `make noise`, `make power` | recorded runs of the datasheet: the model across the band at tt, ss and ff, the AC band records of the extracted core and the datasheet's plots, the detector's decision noise estimate from .noise, and the power by block |
 | `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 
-CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 1753 s (29 min 13 s, as it printed) on 2026-12-21; the spec check of mullion_iq took 1720 s of it, and the sign-off of iq_core ran beside it (its spec check 337 s). A second clean-clone run, at commit "Cosimulation note: the loop decks with the AC reference are the _ref decks", took 1979 s (33 min), with every row figure the same. The longest single runs are loop_868's, 14 to 15 minutes each there, and the 90 detector runs of about 50 s each fill the cores beside them.
+CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 2012 s (33 min 32 s, as it printed) on 2026-12-21 at the commit of the results above. The spec check of mullion_iq took 1899 s of it and its planted faults 82 s, and the sign-off of iq_core ran beside it (its spec check 367 s). The longest single runs are the loops, which ended 17 minutes after the start of the spec check, and the 90 detector runs of about 50 s each fill the cores beside them. The model, yield, logic and flow benches added to this run take about 1, 1.5, 1 and 2 minutes alone. Before they were added, two clean-clone runs took 1753 s and 1979 s.
 
 ## Files
 

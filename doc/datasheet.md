@@ -32,32 +32,32 @@ The detector sends I alone or Q alone into one squarer, alternately through each
 
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 125 C, res and cap low). Min and Max are taken over the corners that the row names, and Typ is tt. The worst figure of each row is the one that comes closest to its limit.
 
-The sign-off figures come from `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml` on a clean clone (the run of the project's results table, commit "Loop decks of CI without the AC reference core"). Where that run gave only the worst corner, the other corners are from `make loop-codes` (loop_433_ref and loop_868_ref, the same loops beside an AC reference core, note "Final code against the best code by AC"). The band figures come from `make datasheet-plots` (AC of the extracted core, with the trim code that the search gives for an ideal detector) and from `make model-band` (AC of the model, with the code that the search gives on the model detector). The model and yield figures come from single runs of the benches model and yield on the working tree, not yet from a clean-clone sign-off run, and each row names its run.
+The sign-off figures come from `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Datasheet with the model across the band, the model's search with decision noise, design review row 15, README results of the model, logic and flow"), the run of the project's results table. Both ended SIGNOFF PASS. The figures of each corner were read from that run's table of values and logs. The band figures come from `make datasheet-plots` (AC of the extracted core, with the trim code that the search gives for an ideal detector) and from `make model-band` (AC of the model, with the code that the search gives on the model detector).
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Image rejection after calibration | 433 MHz, every corner | ≥ 28 dB | 35.8 dB | 36.9 dB | 38.4 dB | ff | extracted core | sign-off loop_433 (ff); loop-codes (tt, ss) |
-| Image rejection after calibration | 868 MHz, every corner | ≥ 28 dB | 43.5 dB | 46.3 dB | 50.4 dB | ff | extracted core | sign-off loop_868 (ff, tt); loop-codes (ss) |
+| Image rejection after calibration | 433 MHz, every corner | ≥ 28 dB | 35.8 dB | 36.9 dB | 38.4 dB | ff | extracted core | sign-off loop_433 |
+| Image rejection after calibration | 868 MHz, every corner | ≥ 28 dB | 43.5 dB | 46.3 dB | 50.4 dB | ff | extracted core | sign-off loop_868 |
 | Image rejection after calibration (stretch) | 868 MHz, tt | ≥ 40 dB | | 46.3 dB | | tt | extracted core | sign-off loop_868 |
 | Image rejection after trim, by AC | 0.40 to 1.00 GHz, every corner | | 33.9 dB | 34.7 dB (least at tt) | | ff, 0.40 GHz | extracted core | datasheet-plots |
 | Amplitude mismatch after trim, by AC | 0.40 to 1.00 GHz, every corner | | | 0.162 dB (largest at tt) | 0.185 dB | ff, 0.40 GHz | extracted core | datasheet-plots |
 | Calibration done, code steady | 433 MHz, every corner | ≤ 3 µs | 1.86 µs | 1.86 µs | 1.86 µs | every corner | extracted core | sign-off loop_433 |
-| Quadrature phase error | 1.0 GHz, every corner | ≤ 2.0° | 0.12° | 0.12° | 0.43° | ss | extracted core | sign-off iq_core and core_1g |
+| Quadrature phase error | 1.0 GHz, every corner | ≤ 2.0° | 0.12° | 0.12° | 0.43° (0.25° at ff) | ss | extracted core | sign-off core_1g |
 | Quadrature phase error | 1.0 GHz, ss, 1.62 V, 125 C | ≤ 2.0° | | | 1.04° | ss, 125 C | extracted core | sign-off core_1g (swing run) |
 | Quadrature phase error, 16 mismatch seeds | 1.0 GHz, tt | ≤ 2.0° | | | 0.28° | sample 1 | extracted core | sign-off core_1g |
 | Quadrature phase error at the trimmed code, by AC | 0.40 to 1.00 GHz, every corner | | | 2.08° (largest at tt) | 2.08° | tt, 0.40 GHz | extracted core | datasheet-plots |
-| Output swing, peak differential per channel | 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | not run | | ss, -40 C | extracted core | sign-off core_1g |
-| Power, calibration running | 868 MHz, tt | ≤ 12 mW | 4.68 mW (ss) | 5.49 mW | 6.33 mW (ff) | tt (row) | extracted core | sign-off loop_868 (tt); loop-codes (ss, ff) |
+| Output swing, peak differential per channel | 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | not run | 305.0 mV (125 C) | ss, -40 C | extracted core | sign-off core_1g |
+| Power, calibration running | 868 MHz, tt | ≤ 12 mW | 4.68 mW (ss) | 5.49 mW | 6.33 mW (ff) | tt (row) | extracted core | sign-off loop_868 |
 | Detector sign at 0.2 dB, 30 seeds | 868 MHz, ss, 1.62 V, -40 C and 125 C | all right | least margin 6.8 mV | 20.8 mV (tt, no mismatch) | 60 of 60 | ss, -40 C, sample 24 | schematic | sign-off detector; noise (tt) |
 | Detector sign at 0.2 dB, 30 seeds | 868 MHz, ff, 1.62 V, 125 C | all right | least margin 10.7 mV | | 30 of 30 | sample 5 | schematic | sign-off detector |
 | Detector decision noise, estimate | 868 MHz, no LO, by .noise | | 5.22 mV rms (tt) | 5.22 mV rms | 9.55 mV rms | ss, -40 C | schematic | noise |
-| Phase margin of the integrator OTA | every corner | ≥ 60° | 74.6° | | | ff | schematic | sign-off stability |
+| Phase margin of the integrator OTA | every corner | ≥ 60° | 74.6° | 103.4° | 81.1° (ss) | ff | schematic | sign-off stability |
 | Search rounding, ideal detector, 409 cases | logic | ≤ 0.5 LSB | | | 0.4994 LSB | tt | logic | sign-off rounding |
-| Model against the extracted core, Q over I at 64 codes | 868 MHz, tt, by AC | ≤ 0.15 dB | | 0.112 dB | | code 15 | model and extracted core | bench model at tt (`make model-params`) |
-| Amplitude mismatch after trim, 200 model draws (stretch) | 1.62 V, ss, 0.40 to 1.00 GHz | ≥ 99 % within 0.5 dB | 100 % | | | draw 140 at 400 MHz, 0.086 dB | model | bench yield at ss (`make yield`) |
+| Model against the extracted core, Q over I at 64 codes | 868 MHz, tt, by AC | ≤ 0.15 dB | | 0.112 dB | | code 15 | model and extracted core | sign-off model |
+| Amplitude mismatch after trim, 200 model draws (stretch) | 1.62 V, ss, 0.40 to 1.00 GHz | ≥ 99 % within 0.5 dB | 100 % | | | draw 140 at 400 MHz, 0.086 dB | model | sign-off yield |
 | Image rejection after trim, model by AC | 0.40 to 1.00 GHz, every corner | | 34.0 dB | 36.3 dB (least at tt) | | ff, 0.40 GHz | model | model-band |
 
-The output swing row gives only the worst case (ss, -40 C), because the sign-off summary kept no other figure and no separate run was made. The phase margin row gives only the worst corner for the same reason.
+The output swing row is set at 1.62 V on slow silicon, cold and hot, and no run gives the swing at 1.0 GHz at tt or ff.
 
 The model row is judged at tt. The same bench at ss and ff, in the runs of `make model-params` that wrote the committed parameter files, gave 0.097 dB (code 31) and 0.148 dB (code 15). The yield row's draws move the model's resistor units, switches, base legs, bias resistors and capacitors with spreads taken from 16 seeded runs of the network's parts. The kit's mismatch of the MIM capacitors is only about 0.03 %, so the draws move the balance by well under one step and the worst figure is set by the rounding at ss (note "Amplitude mismatch after trim over model draws").
 
@@ -152,15 +152,15 @@ The detector gain is the integrator difference at the strobe for each V² of Aq�
 
 ## Logic
 
-The sequencer (rtl/sequencer.sv) is checked in two benches that run without corners. The figures come from single runs on the working tree, not yet from a clean-clone sign-off run.
+The sequencer (rtl/sequencer.sv) is checked in two benches that run without corners. The figures come from the clean-clone sign-off run of the electrical characteristics.
 
 | Check | Result | Run |
 |---|---|---|
-| Closed loop around the model, 45 cases | 0 failures, done at 1951.3 ns in every case | bench logic, `signoff sim signoff/mullion_iq.toml logic --corner tt` |
-| Reset test in Icarus, rst_n asserted before the first clock, during a search and at done | 0 unknown outputs in 3223 samples | bench logic, same run |
-| Router violations, sky130hd, stock OpenROAD flow, routed | 0 | bench flow (`make flow`) |
-| Setup and hold slack, slow corner (ss_n40C_1v60) | 12.051 ns, 0.879 ns | bench flow |
-| Setup and hold slack, fast corner (ff_n40C_1v95) | 14.004 ns, 0.190 ns | bench flow |
+| Closed loop around the model, 45 cases | 0 failures, done at 1951.3 ns in every case | sign-off logic |
+| Reset test in Icarus, rst_n asserted before the first clock, during a search and at done | 0 unknown outputs in 3223 samples | sign-off logic |
+| Router violations, sky130hd, stock OpenROAD flow, routed | 0 | sign-off flow |
+| Setup and hold slack, slow corner (ss_n40C_1v60) | 12.051 ns, 0.879 ns | sign-off flow |
+| Setup and hold slack, fast corner (ff_n40C_1v95) | 14.004 ns, 0.190 ns | sign-off flow |
 
 The closed loop runs the sequencer as the Verilator library of the transistor benches, around iq_core_model and detector_model in ngspice, with the parameters of tt, ss and ff, each nominal and with two mismatch draws, at 0.40, 0.55, 0.70, 0.868 and 1.00 GHz. A case fails when its final code is more than one step from the code whose final setting is nearest balance by the model's own AC, when done rises later than the 38th clock edge, or when the code moves after done (note "Sequencer around the model"). The reset test samples every output 1 ns after each clock edge and counts each x or z (note "Reset test of the sequencer").
 
@@ -174,7 +174,6 @@ The core (network, switch banks and both followers) is drawn in Magic with the I
 
 ## Not yet run
 
-- A clean-clone sign-off run of the benches model, yield, logic and flow.
 - LVS of the sequencer's routed layout.
 - The transistor calibration loop with noise (ngspice's devices are silent in a transient), and the detector noise with the LO running.
 - Power at ss and ff by block, and the output swing at tt and ff.

@@ -87,7 +87,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make model-band`, `make datasheet-plots`, `make noise`, `make power` | recorded runs of the datasheet: the model across the band at tt, ss and ff, the AC band records of the extracted core and the datasheet's plots, the detector's decision noise estimate from .noise, and the power by block |
 | `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 
-CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 2012 s (33 min 32 s, as it printed) on 2026-12-21 at the commit of the results above. The spec check of mullion_iq took 1899 s of it and its planted faults 82 s, and the sign-off of iq_core ran beside it (its spec check 367 s). The longest single runs are the loops, which ended 17 minutes after the start of the spec check, and the 90 detector runs of about 50 s each fill the cores beside them. The model, yield, logic and flow benches added to this run take about 1, 1.5, 1 and 2 minutes alone. Before they were added, two clean-clone runs took 1753 s and 1979 s.
+CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 2012 s (33 min 32 s, as it printed) on 2026-12-21 at the commit of the results above. The spec check of mullion_iq took 1899 s of it and its planted faults 82 s, and the sign-off of iq_core ran beside it (its spec check 367 s). The longest single runs are the loops, which ended 17 minutes after the start of the spec check, and the 90 detector runs of about 50 s each fill the cores beside them. The model, yield, logic and flow benches added to this run take about 1, 1.5, 1 and 2 minutes alone. A second clean-clone run, at commit "Datasheet and README cite the clean-clone sign-off run; the model's draw deck prints a one-point AC group whole", took 1798 s (29 min 58 s) and gave every figure the same, mismatch samples included. Before those benches were added, two clean-clone runs took 1753 s and 1979 s.
 
 ## Files
 

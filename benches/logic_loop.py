@@ -9,7 +9,6 @@ sys.path.insert(0, str(ROOT))
 from model import draws, fit, search  # noqa: E402
 from model.run import compile_model, ngspice, write_spiceinit  # noqa: E402
 
-CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 FREQS = [400e6, 550e6, 700e6, 868e6, 1000e6]
 AC_GROUPS = [(400e6, 700e6, 3), (736e6, 1000e6, 3)]   # 400, 550 and 700, then 736, 868 and 1000 MHz
 DRAWS = 2                        # mismatch draws beside the nominal model, at each corner
@@ -150,11 +149,8 @@ def closed_loop(folder, spread_file=ROOT / "model" / "spreads_ss.spice"):
     spread = fit.read_params(Path(spread_file).read_text())
 
     cases = {}
-    for corner, vdd in CORNERS.items():
-        nominal_file = ROOT / "model" / f"params_{corner}.spice"
-        if not nominal_file.is_file():
-            raise LoopError(f"{nominal_file} is missing")
-        nominal = fit.read_params(nominal_file.read_text())
+    for corner, vdd in fit.CORNERS.items():
+        _, nominal = fit.corner_params(corner)
         for index in range(DRAWS + 1):
             params = dict(nominal)
             if index:

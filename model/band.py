@@ -15,7 +15,6 @@ from model import fit, search  # noqa: E402
 from model.run import RunFailed, compile_model, ngspice, write_spiceinit  # noqa: E402
 from tools.sinefit import image_rejection_db  # noqa: E402
 
-CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98}   # V, the supply of each corner's parameter file
 BAND = (400e6, 1000e6, 25)                     # start, stop, points
 SPOTS = (433e6, 868e6)
 CODES = 64
@@ -23,8 +22,6 @@ UNTRIMMED_CODE = 32
 PLOT_FREQUENCY = 868e6
 PARALLEL = 2
 
-# The ends of the RC spread that the trim range is sized for, as factors on the tt parameters
-# (poly resistors with their tempco, and the MIM capacitors).
 # Decision noise at the comparator input, rms, from the estimate of `make noise` at each corner
 # (note "Decision noise of the detector"). ss is its -40 C run and ff its 125 C run.
 NOISE = {"tt": 5.22e-3, "ss": 9.55e-3, "ff": 6.91e-3}
@@ -34,6 +31,9 @@ LEAST_SEED = {"ss": 16.1 / 6.8}
 NOISE_TRIALS = 2000
 NOISE_SEED = 1
 IRR_LIMIT_DB = 28
+
+# The ends of the RC spread that the trim range is sized for, as factors on the tt parameters
+# (poly resistors with their tempco, and the MIM capacitors).
 SPREADS = {"rc073": (0.97 * 0.85, 0.88), "rc136": (1.06 * 1.15, 1.12)}
 RESISTANCES = re.compile(r"^[iq]leg_[pn][0-5h]_r$")
 CONDUCTANCES = re.compile(r"^(?:[iq]base_[pn]_g|gbias_[pn])$")
@@ -185,7 +185,8 @@ def noisy_search(found, freqs, gain, residual, noise, trials=NOISE_TRIALS, seed=
 
             def i_stronger(code):
                 i, q = found[(code, 0, key)]
-                return gain * (abs(q) ** 2 - abs(i) ** 2) + residual + noise * generator.standard_normal() < 0
+                return search.detector_says_i_stronger(abs(i), abs(q), gain, residual,
+                                                       noise * generator.standard_normal())
 
             code, _ = search.search(i_stronger)
             rejections.append(irr_db(*found[(code, 1, key)]))
@@ -229,7 +230,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="AC of the Verilog-A model across the band at each corner, "
                                                  "trimmed by the sequencer's search on the model detector.")
     parser.add_argument("out", help="run folder")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(fit.CORNERS), choices=list(fit.CORNERS))
     parser.add_argument("--no-spreads", action="store_true", help="leave out the RC spread cases")
     options = parser.parse_args(argv)
 
@@ -240,18 +241,18 @@ def main(argv=None):
     osdi = compile_model(out)
 
     # PARAMETERS OF EACH CASE
+    _, nominal = fit.corner_params("tt")
     cases = {}
     for corner in options.corners:
-        path = ROOT / "model" / f"params_{corner}.spice"
-        cases[corner] = (path, fit.read_params(path.read_text()), CORNERS[corner])
+        path, params = fit.corner_params(corner)
+        cases[corner] = (path, params, fit.CORNERS[corner])
     if not options.no_spreads:
-        nominal = fit.read_params((ROOT / "model" / "params_tt.spice").read_text())
         for case, (resistor, capacitor) in SPREADS.items():
             path = out / f"params_{case}.spice"
             params = spread_params(nominal, resistor, capacitor)
             path.write_text(fit.param_text(params, f"* Model parameters at tt with resistors times {resistor:.4f} and "
                                                    f"MIM capacitors times {capacitor:.4f}, written by model/band.py"))
-            cases[case] = (path, params, CORNERS["tt"])
+            cases[case] = (path, params, fit.CORNERS["tt"])
     for case, (_, params, _) in cases.items():
         for name in ("det_gain", "det_residual"):
             if name not in params:
@@ -263,7 +264,7 @@ def main(argv=None):
 
     # FIGURES
     freqs = frequencies()
-    tt_rc = rc_product(fit.read_params((ROOT / "model" / "params_tt.spice").read_text()))
+    tt_rc = rc_product(nominal)
     lines = [f"Model (Verilog-A) by AC, {len(freqs)} frequencies from {freqs[0] / 1e9:.2f} to {freqs[-1] / 1e9:.2f} GHz, "
              f"searched on the model detector, half leg on in the final setting"]
     for case, (_, params, vdd) in cases.items():

@@ -378,6 +378,18 @@ def _add(added, name, value):
 
 
 # PARAMETER FILES
+MODEL = Path(__file__).resolve().parent
+CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98}   # V, the supply at which each committed file was fitted
+
+
+def corner_params(corner):
+    """Path and values of a corner's committed parameter file (make model-params)."""
+    path = MODEL / f"params_{corner}.spice"
+    if not path.is_file():
+        raise FitError(f"{path} is missing")
+    return path, read_params(path.read_text())
+
+
 def param_text(params, first_line):
     lines = [first_line]
     for name in sorted(params):

@@ -9,9 +9,10 @@ class SearchError(ValueError):
     pass
 
 
-def detector_says_i_stronger(amp_i, amp_q, gain, residual):
-    """The detector model's decision in steady state: d = gain (Aq^2 - Ai^2) + residual, cmp when d < 0."""
-    return gain * (amp_q**2 - amp_i**2) + residual < 0
+def detector_says_i_stronger(amp_i, amp_q, gain, residual, noise=0.0):
+    """The detector model's decision in steady state: d = gain (Aq^2 - Ai^2) + residual, cmp when d < 0.
+    noise is added to d, for a decision drawn with noise."""
+    return gain * (amp_q**2 - amp_i**2) + residual + noise < 0
 
 
 def search(i_stronger):

@@ -354,3 +354,11 @@ def test_yield_note_missing_or_short_log_fails(tmp_path):
         record_yield.record(yield_run(tmp_path, YIELD_LOG.replace("pass_pct = 99.5\n", "")), "ss")
     _, problems = record_yield.record(yield_run(tmp_path / "b", YIELD_LOG.replace("draws = 200", "draws = 150")), "ss")
     assert problems
+
+
+def test_corner_params_reads_a_committed_file_and_fails_on_a_missing_one():
+    path, params = fit.corner_params("ss")
+    assert path.name == "params_ss.spice"
+    assert params["ci_p"] > fit.corner_params("ff")[1]["ci_p"]
+    with pytest.raises(fit.FitError):
+        fit.corner_params("nocorner")

@@ -35,14 +35,19 @@ build/rtl/sequencer_cosim.so: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@test -f $@ || { tail -20 build/rtl/vlnggen.log; exit 1; }
 
 # LAYOUT
-layout: build/layout/iq_core.gds
+# One Magic script a block. The scripts save their generator cells into build/layout, so they
+# run one at a time.
+LAYOUT_CELLS := iq_core combiner integrator comparator bias
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+.NOTPARALLEL: layout
 
 # Magic keeps going after an error in a script, so a missing GDS is the failure.
-build/layout/iq_core.gds: layout/iq_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	$(MAGIC) layout/iq_core.tcl < /dev/null > build/layout/iq_core.log 2>&1
-	@test -f $@ || { tail -20 build/layout/iq_core.log; exit 1; }
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 layout-plot: build/layout/iq_core.gds
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/iq_core.gds -rd png=doc/iq_core_layout.png
@@ -58,16 +63,26 @@ test: all pytest signoff
 pytest: build/python.stamp
 	$(PYTHON) -m pytest -q
 
-# Every configuration in signoff/ is run, and a failure of one still lets the other run.
-# The drawn core's run goes beside the whole IP's, whose loop runs take the longest, and its
-# output follows when both have ended.
+# Every configuration in signoff/ is run, and a failure of one still lets the others run.
+# The drawn blocks' runs go one after another beside the whole IP's, whose loop runs take the
+# longest, and their output follows when all have ended.
+BLOCK_CONFIGS := iq_core bias
+
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build/logs
-	@signoff run signoff/iq_core.toml > build/logs/signoff_iq_core.log 2>&1 & core=$$!; \
+	@rm -f build/logs/signoff_*.failed
+	@for block in $(BLOCK_CONFIGS); do \
+		signoff run signoff/$$block.toml > build/logs/signoff_$$block.log 2>&1 || touch build/logs/signoff_$$block.failed; \
+	done & blocks=$$!; \
 	status=0; signoff run $(CONFIG) || status=1; \
-	wait $$core || status=1; cat build/logs/signoff_iq_core.log; exit $$status
+	wait $$blocks; \
+	for block in $(BLOCK_CONFIGS); do \
+		cat build/logs/signoff_$$block.log; \
+		test -f build/logs/signoff_$$block.log || status=1; \
+		test ! -f build/logs/signoff_$$block.failed || status=1; \
+	done; exit $$status
 
 # RECORDED RUNS
 core-ac: all

@@ -94,7 +94,8 @@ print best_code balance_code
 let code = best_code
 .include set_code.ctl
 * The outputs settle within 40 ns of the start, since the operating point is the quiescent one.
-tran 2p 130n 99n 4p
+* 25 periods from 45 ns give the figures of 31 periods from 100 ns to the printed digits.
+tran 2p 70n 44n 4p
 set wr_singlescale
 set wr_vecnames
 wrdata core_1g.dat v(ip) v(in) v(qp) v(qn)

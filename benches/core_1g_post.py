@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools.sinefit import WaveformError, fit, read_waveforms  # noqa: E402
 
 FREQUENCY = float(os.environ.get("SIGNOFF_FLO", "1e9"))  # the deck's flo
-WINDOW_START = 100e-9  # the deck records from 99 ns to 130 ns
+WINDOW_START = 45e-9  # the deck records from 44 ns to 70 ns
 
 
 def main():

@@ -47,7 +47,7 @@ xbsmp smp_a 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 xbstrobe strobe_a 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 .include ../spice/detector.spice
-xdut vdd 0 ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp detector
+xdut vdd 0 ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp pd detector
 
 .control
 save v(vdd) v(cmp) v(xdut.vout) v(xdut.vsample)

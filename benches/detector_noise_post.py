@@ -99,9 +99,9 @@ def block_shares(path):
     return {instance: 100 * power / total for instance, power in sorted(shares.items(), key=lambda item: -item[1])}
 
 
-def estimate(folder, temperature):
-    current = read_table(Path(folder) / "current_noise.dat", ["frequency", "onoise_spectrum"])
-    hold = read_table(Path(folder) / "hold_noise.dat", ["frequency", "onoise_spectrum"])
+def estimate(folder, temperature, level):
+    current = read_table(Path(folder) / f"current_noise_{level}.dat", ["frequency", "onoise_spectrum"])
+    hold = read_table(Path(folder) / f"hold_noise_{level}.dat", ["frequency", "onoise_spectrum"])
     comparator = read_table(Path(folder) / "comparator_noise.dat", ["frequency", "inoise_spectrum", "tau_ns"])
     tau = 1e-9 * float(comparator["tau_ns"][0])
     held = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / HELD_CAPACITANCE)
@@ -125,8 +125,12 @@ def main(argv=None):
         print("detector_noise_post: SIGNOFF_DIR and SIGNOFF_TEMP must be set", file=sys.stderr)
         return 1
     try:
-        parts, tau = estimate(args.folder, args.temperature)
-        shares = block_shares(Path(args.folder) / "current_sources.dat")
+        parts, tau = estimate(args.folder, args.temperature, "single")
+        shares = block_shares(Path(args.folder) / "current_sources_single.dat")
+        both, _ = estimate(args.folder, args.temperature, "both")
+        both_shares = block_shares(Path(args.folder) / "current_sources_both.dat")
+        none, _ = estimate(args.folder, args.temperature, "none")
+        none_shares = block_shares(Path(args.folder) / "current_sources_none.dat")
     except WaveformError as error:
         print(f"detector_noise_post: {error}", file=sys.stderr)
         return 1
@@ -135,6 +139,11 @@ def main(argv=None):
         print(f"noise_{name}_uv = {1e6 * parts[name]:.2f}")
     for instance, share in list(shares.items())[:4]:
         print(f"current_share_{instance}_pct = {share:.1f}")
+        print(f"noise_{instance}_uv = {1e6 * parts['current'] * math.sqrt(share / 100):.2f}")
+    for level, (other, other_shares) in (("both", (both, both_shares)), ("none", (none, none_shares))):
+        print(f"noise_total_{level}_uv = {1e6 * other['total']:.2f}")
+        for instance, share in list(other_shares.items())[:4]:
+            print(f"noise_{instance}_{level}_uv = {1e6 * other['current'] * math.sqrt(share / 100):.2f}")
     for number, signal in enumerate(args.signals_mv, start=1):
         ratio = 1e-3 * signal / parts["total"]
         print(f"signal{number}_mv = {signal:.2f}")

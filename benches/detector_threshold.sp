@@ -22,9 +22,10 @@ cqn qn 0 150f
 
 * BIAS
 vdd vdd 0 {vdd}
-iibc ibc 0 10u
+iibc ibc 0 80u
 iibs ibs 0 10u
 iibi ibi 0 10u
+vpd pd 0 0
 vbm vbm 0 0.35
 rbm vbm vbmux 40k
 vrf vrf 0 {vdd/2}
@@ -47,7 +48,7 @@ xbsmp smp_a 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 xbstrobe strobe_a 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 .include ../spice/detector.spice
-xdut vdd 0 ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp detector
+xdut vdd 0 ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp pd detector
 
 .control
 save v(xdut.vout) v(xdut.vsample)

@@ -37,7 +37,7 @@ rrst rst_s rst_n 50
 xbias vdd_bias vss ibias pd vcm vbsf vbn vbmux vref ibc ibs ibi bias
 xcore vdd_core vss vcm vbsf vbn lo_p lo_n ip in qp qn t0 t1 t2 t3 t4 t5 half iq_core
 xcomb vdd_comb vss ibc vbmux sel pair ip in qp qn dp dn combiner
-xsq vdd_sq vss ibs rst dp dn isq squarer
+xsq vdd_sq vss ibs rst dp dn isq pd squarer
 xint vdd_int vss ibi vref isq vg vg rst hold cf smp vout vsample integrator
 xcmp vdd_cmp vss strobe vsample vout cmp comparator
 xsequencer vdd_seq vss clk rst_n cmp t0 t1 t2 t3 t4 t5 half sel pair cf rst hold smp strobe pd done sequencer

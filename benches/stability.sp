@@ -1,7 +1,7 @@
 mullion-iq integrator loop gain, Tian injection at the OTA input
 
 vdd vdd 0 {vdd}
-iibc ibc 0 10u
+iibc ibc 0 80u
 iibs ibs 0 10u
 iibi ibi 0 10u
 vbm vbm 0 0.35
@@ -33,7 +33,8 @@ xbstrobe strobe_a 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * DETECTOR WITH THE LOOP BROKEN BETWEEN VG AND THE OTA INPUT
 xcomb vdd 0 ibc vbmux sel pair ip in qp qn dp dn combiner
-xsq vdd 0 ibs rst dp dn isq squarer
+vpd pd 0 0
+xsq vdd 0 ibs rst dp dn isq pd squarer
 xint vdd 0 ibi vref isq vg inm rst hold cf smp vout vsample integrator
 xcmp vdd 0 strobe vsample vout cmp comparator
 

@@ -557,7 +557,7 @@ def detector_deck(header, cells, detector):
     for name in ("sel", "pair", "cf", "hold", "rst", "smp", "strobe"):
         lines.append(f"xb{name} {name}_a 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     lines += [
-        "xdut vdd 0 ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp detector",
+        "xdut vdd 0 ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp pd detector",
         ".control",
         "save v(cmp) v(xdut.vout) v(xdut.vsample)",
         "* A step limit on the 50 ns grid can stall on a slot edge",

@@ -1,6 +1,6 @@
-.subckt detector vdd vss ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp
+.subckt detector vdd vss ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp pd
 xcomb vdd vss ibc vbmux sel pair ip in qp qn dp dn combiner
-xsq vdd vss ibs rst dp dn isq squarer
+xsq vdd vss ibs rst dp dn isq pd squarer
 xint vdd vss ibi vref isq vg vg rst hold cf smp vout vsample integrator
 xcmp vdd vss strobe vsample vout cmp comparator
 

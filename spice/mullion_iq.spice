@@ -6,7 +6,7 @@
 .subckt mullion_iq vdd vss ibias lo_p lo_n ip in qp qn clk rst_n done t0 t1 t2 t3 t4 t5
 xbias vdd vss ibias pd vcm vbsf vbn vbmux vref ibc ibs ibi bias
 xcore vdd vss vcm vbsf vbn lo_p lo_n ip in qp qn t0 t1 t2 t3 t4 t5 half iq_core
-xdetector vdd vss ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp detector
+xdetector vdd vss ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp pd detector
 xsequencer vdd vss clk rst_n cmp t0 t1 t2 t3 t4 t5 half sel pair cf rst hold smp strobe pd done sequencer
 
 * CORE WIRES

@@ -30,10 +30,13 @@ def write_sources(path, densities):
 
 
 def folder_with(tmp_path, current=10e-12, hold=10e-9, pair=8e-9, tau_ns=0.5):
-    write_sources(tmp_path / "current_sources.dat", {"onoise.m.xbias.xm1.msky130_fd_pr__nfet_01v8": 3e-12,
-                                                     "onoise.m.xsq.xmn6.msky130_fd_pr__nfet_01v8": 4e-12})
-    write(tmp_path / "current_noise.dat", {"frequency": FREQUENCY, "onoise_spectrum": white(current)})
-    write(tmp_path / "hold_noise.dat", {"frequency": FREQUENCY, "onoise_spectrum": white(hold)})
+    # both pairs on: twice the current noise power
+    for level, scale in (("single", 1.0), ("both", math.sqrt(2)), ("none", 0.5)):
+        write_sources(tmp_path / f"current_sources_{level}.dat",
+                      {"onoise.m.xbias.xm1.msky130_fd_pr__nfet_01v8": 3e-12,
+                       "onoise.m.xsq.xmn6.msky130_fd_pr__nfet_01v8": 4e-12})
+        write(tmp_path / f"current_noise_{level}.dat", {"frequency": FREQUENCY, "onoise_spectrum": white(scale * current)})
+        write(tmp_path / f"hold_noise_{level}.dat", {"frequency": FREQUENCY, "onoise_spectrum": white(hold)})
     write(tmp_path / "comparator_noise.dat", {"frequency": FREQUENCY, "inoise_spectrum": white(pair),
                                               "tau_ns": np.full_like(FREQUENCY, tau_ns)})
     return tmp_path
@@ -77,19 +80,26 @@ def test_main_prints_ratio(tmp_path, capsys):
     assert float(figures["ratio1"]) == pytest.approx(20e-3 / (1e-6 * total), rel=0.01)
     assert float(figures["ratio2"]) == pytest.approx(5e-3 / (1e-6 * total), rel=0.01)
     assert float(figures["noise1_db"]) == pytest.approx(0.2 * 1e-6 * total / 20e-3, rel=0.01)
+    current = parts[0]
+    assert float(figures["noise_xsq_uv"]) == pytest.approx(current * 0.8, rel=1e-3)
+    assert float(figures["noise_xbias_uv"]) == pytest.approx(current * 0.6, rel=1e-3)
+    both = math.sqrt(total**2 + current**2)
+    assert float(figures["noise_total_both_uv"]) == pytest.approx(both, rel=1e-3)
+    assert float(figures["noise_xsq_both_uv"]) == pytest.approx(current * math.sqrt(2) * 0.8, rel=1e-3)
+    assert float(figures["noise_total_none_uv"]) == pytest.approx(math.sqrt(total**2 - 0.75 * current**2), rel=1e-3)
 
 
 def test_missing_spectrum_fails(tmp_path):
     folder = folder_with(tmp_path)
-    (folder / "hold_noise.dat").unlink()
+    (folder / "hold_noise_both.dat").unlink()
     assert post.main(["--folder", str(folder), "--temperature", "27"]) == 1
 
 
 def test_garbled_spectrum_fails(tmp_path):
     folder = folder_with(tmp_path)
-    text = (folder / "current_noise.dat").read_text().splitlines()
+    text = (folder / "current_noise_single.dat").read_text().splitlines()
     text[5] = text[5].replace("e", "x", 1)
-    (folder / "current_noise.dat").write_text("\n".join(text) + "\n")
+    (folder / "current_noise_single.dat").write_text("\n".join(text) + "\n")
     assert post.main(["--folder", str(folder), "--temperature", "27"]) == 1
 
 

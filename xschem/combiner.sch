@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {TAILS AND STEERING} -600 -860 0 0 0.3 0.3 {}
-T {lvt 10 uA diode, keeps the tail
-out of triode at 1.62 V} -600 -530 0 0 0.2 0.2 {}
+T {lvt diode of 8 units at 80 uA, keeps
+the tail out of triode at 1.62 V. At 1.25
+to the tails it passes a quarter of the
+noise that a 10 uA diode at 10 would} -600 -530 0 0 0.2 0.2 {}
 T {10x, 100 uA, tail A} 50 -650 0 0 0.2 0.2 {}
 T {10x, 100 uA, tail B} 1640 -650 0 0 0.2 0.2 {}
 T {MS1 to MS4: 20 mV drop at 100 uA} 350 -480 0 0 0.2 0.2 {}
@@ -515,7 +517,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 1620 0 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=
 C {lab_pin.sym} 810 1350 0 0 {name=l45 lab=pairb}
 C {lab_pin.sym} 1060 1680 0 0 {name=l46 lab=sel}
 C {lab_pin.sym} 1200 1540 0 1 {name=l47 lab=b_q}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -640 0 1 {name=MT1 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -640 0 1 {name=MT1 L=0.5 W=32 nf=8 mult=1 ad=9.28 as=9.28 pd=68.64 ps=68.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -90 -640 0 0 {name=MT2 L=0.5 W=40 nf=10 mult=1 ad=11.6 as=11.6 pd=85.8 ps=85.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1495 -640 0 0 {name=MT3 L=0.5 W=40 nf=10 mult=1 ad=11.6 as=11.6 pd=85.8 ps=85.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -270 -470 0 0 {name=MS1 L=0.15 W=8 nf=2 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -544,3 +546,7 @@ C {lab_pin.sym} 1490 -365 0 1 {name=l903 lab=pair}
 T {MX1, MX2: idle pair's source
 tied to the dump, so each
 pair starts its slot settled} 200 -392 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1420 300 0 1 {name=l60 lab=tap_ip}
+C {lab_pin.sym} -1420 500 0 1 {name=l61 lab=tap_in}
+C {lab_pin.sym} -1420 700 0 1 {name=l62 lab=tap_qp}
+C {lab_pin.sym} -1420 900 0 1 {name=l63 lab=tap_qn}

@@ -5,6 +5,20 @@ V {}
 S {}
 E {}
 T {BIAS AND CASCODE GATES} -1750 -800 0 0 0.3 0.3 {}
+T {GATE-LINE FILTERS} -2300 -800 0 0 0.3 0.3 {}
+T {RF1, CF1 and RF2, CF2: 0.3 MHz
+corners strip the bias noise
+from the mirrors that set the
+core and its sinks. ibs runs
+through power-down, so the
+filters keep their charge} -2320 -740 0 0 0.2 0.2 {}
+T {7 pF, filters
+the stack's noise} 440 -290 0 0 0.2 0.2 {}
+T {7 pF, filters
+the cascode gate} -860 -260 0 0 0.2 0.2 {}
+T {opens the output mirror
+in power-down, and its noise
+is common to MP4 and MP5} 2140 -660 0 0 0.2 0.2 {}
 T {SQUARE-LAW CORE} -250 -800 0 0 0.3 0.3 {}
 T {OUTPUT MIRROR AND MEMORY} 1250 -800 0 0 0.3 0.3 {}
 T {STORE SWITCH} 1980 -800 0 0 0.3 0.3 {}
@@ -14,7 +28,8 @@ T {1x, feeds the
 PMOS cascode diode} -1585 215 0 0 0.2 0.2 {}
 T {1x into the
 NMOS diode} -1390 -555 0 1 0.2 0.2 {}
-T {10 uA diode} -1335 245 0 0 0.2 0.2 {}
+T {10 uA diode, L = 2
+for low noise} -1335 245 0 0 0.2 0.2 {}
 T {10 uA diode,
 long L for matching} -1145 -505 0 0 0.2 0.2 {}
 T {1x, feeds the
@@ -22,7 +37,8 @@ NMOS cascode diode} -965 -555 0 0 0.2 0.2 {}
 T {weak diode,
 puts sn near 0.3 V} -955 245 0 0 0.2 0.2 {}
 T {5x, takes the 50 uA
-pair DC out of the core} -405 245 0 0 0.2 0.2 {}
+pair DC out of the core,
+L = 2 for low noise} -405 245 0 0 0.2 0.2 {}
 T {VGS of MC1 and
 MC3 add to V(x)} -240 40 0 1 0.2 0.2 {}
 T {lvt unit 2/0.5,
@@ -45,13 +61,15 @@ T {0.5 pF, 100 MHz pole
 strips the 2 fLO term} 1285 -395 0 1 0.2 0.2 {}
 T {wide lvt, keeps V(o)
 high for MC3 and MC6} 1460 -555 0 1 0.2 0.2 {}
-T {1:1 core copy} 1560 -585 0 0 0.2 0.2 {}
+T {1:1 core copy, L = 1
+for low noise} 1560 -585 0 0 0.2 0.2 {}
 T {cascode, MOhm output
 resistance at out} 1840 -410 0 0 0.2 0.2 {}
 T {wide cascode,
 low VGS} 1840 40 0 0 0.2 0.2 {}
 T {memory, stores the core
-copy in the reset slot} 1870 215 0 0 0.2 0.2 {}
+copy in the reset slot,
+4/4 for low noise} 1870 215 0 0 0.2 0.2 {}
 T {MS1, MS2: store switch, 1 um, its injection
 is constant over the four slots and
 cancels in the correlation} 2220 -120 0 0 0.2 0.2 {}
@@ -101,15 +119,12 @@ N -1150 -600 -1150 -640 {}
 N -1150 -640 -1160 -640 {}
 N -1160 -630 -1160 -640 {}
 N -1160 -640 -1160 -700 {}
-N -1320 -600 -1220 -600 {}
 N -1220 -600 -1200 -600 {}
 N -1220 -600 -1220 -520 {}
 N -1220 -520 -1160 -520 {}
 N -1160 -570 -1160 -520 {}
 N -1160 -520 -1160 -440 {}
 N -1280 -440 -1160 -440 {}
-N -1160 -520 -1040 -520 {}
-N -1040 -520 -1040 -600 {}
 N -1040 -600 -1020 -600 {}
 N -980 -600 -970 -600 {}
 N -970 -600 -970 -640 {}
@@ -221,7 +236,6 @@ N 1480 -600 1470 -600 {}
 N 1470 -600 1470 -640 {}
 N 1470 -640 1480 -640 {}
 N 1480 -630 1480 -640 {}
-N 1480 -640 1480 -700 {}
 N 1480 -570 1480 -520 {}
 N 1480 -520 1480 -200 {}
 N 1520 -600 1540 -600 {}
@@ -232,7 +246,6 @@ N 1820 -600 1830 -600 {}
 N 1830 -600 1830 -640 {}
 N 1830 -640 1820 -640 {}
 N 1820 -630 1820 -640 {}
-N 1820 -640 1820 -700 {}
 N 1820 -570 1820 -480 {}
 N 1820 -450 1920 -450 {}
 N 1730 -450 1780 -450 {}
@@ -280,6 +293,30 @@ N 2640 -350 2640 -200 {}
 N 2640 -200 2640 -50 {}
 N 2640 -50 2620 -50 {}
 N 2640 -200 2760 -200 {}
+N -1320 -600 -1290 -600 {}
+N 1480 -640 1480 -670 {}
+N 1820 -640 1820 -670 {}
+N 2120 -630 2120 -700 {}
+N 2120 -600 2130 -600 {}
+N 2130 -600 2130 -640 {}
+N 2130 -640 2120 -640 {}
+N 2120 -570 2120 -520 {}
+N 2040 -600 2080 -600 {}
+N -2150 -500 -2150 -480 {}
+N -2150 -420 -2150 -400 {}
+N -2150 -400 -2080 -400 {}
+N -2080 -400 -2000 -400 {}
+N -2000 -420 -2000 -400 {}
+N -2000 -500 -2000 -480 {}
+N -2150 100 -2150 120 {}
+N -2150 180 -2150 200 {}
+N -2150 200 -2080 200 {}
+N -2080 200 -2000 200 {}
+N -2000 260 -2000 280 {}
+N 320 -300 420 -300 {}
+N 420 -240 420 -220 {}
+N -880 -300 -880 -270 {}
+N -880 -210 -880 -190 {}
 C {iopin.sym} -1800 -700 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1800 330 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1280 -440 0 0 {name=p3 lab=ibs}
@@ -287,18 +324,42 @@ C {ipin.sym} 2760 -200 0 1 {name=p4 lab=store}
 C {ipin.sym} -700 100 0 0 {name=p5 lab=inp}
 C {ipin.sym} 1160 100 0 1 {name=p6 lab=inn}
 C {opin.sym} 2480 -300 0 0 {name=p7 lab=out}
+C {ipin.sym} 2040 -600 0 0 {name=p8 lab=pd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1660 -600 0 0 {name=MP10 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1540 -300 0 1 {name=l1 lab=vcp}
 C {lab_pin.sym} -1260 -300 0 1 {name=l16 lab=nb}
 C {sky130_fd_pr/nfet_01v8.sym} -1620 200 0 1 {name=MN8 L=1 W=4 nf=2 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1340 -600 0 1 {name=MP2 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1380 200 0 0 {name=MN1 L=1 W=4 nf=2 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1380 200 0 0 {name=MN1 L=2 W=4 nf=2 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1180 -600 0 0 {name=MP1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -600 0 0 {name=MP11 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -1290 -600 0 1 {name=l17 lab=ibsf}
+C {lab_pin.sym} -1040 -600 0 0 {name=l18 lab=ibsf}
+C {lab_pin.sym} 1480 -670 0 0 {name=l19 lab=vsp}
+C {lab_pin.sym} 1820 -670 0 1 {name=l20 lab=vsp}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -600 0 0 {name=MPD L=0.15 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -520 0 1 {name=l21 lab=vsp}
+C {sky130_fd_pr/res_high_po_0p35.sym} -2150 -450 0 0 {name=RF1 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -2170 -450 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} -2150 -500 0 0 {name=l23 lab=ibs}
+C {lab_pin.sym} -2080 -400 0 1 {name=l24 lab=ibsf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2000 -450 2 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} -2000 -500 0 1 {name=l25 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} -2150 150 0 0 {name=RF2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -2170 150 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} -2150 100 0 0 {name=l27 lab=nb}
+C {lab_pin.sym} -2080 200 0 1 {name=l28 lab=nbf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2000 230 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} -2000 280 0 1 {name=l29 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -270 0 0 {name=CS model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {lab_pin.sym} 420 -220 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -880 -240 0 0 {name=CN model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {lab_pin.sym} -880 -190 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 2200 200 0 1 {name=l32 lab=mem}
 C {lab_pin.sym} -880 -300 0 1 {name=l2 lab=vcn}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 200 0 0 {name=MN9 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -450 200 0 0 {name=MN2 L=1 W=20 nf=10 mult=1 ad=5.8 as=5.8 pd=45.8 ps=45.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -520 200 0 0 {name=l3 lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} -450 200 0 0 {name=MN2 L=2 W=20 nf=10 mult=1 ad=5.8 as=5.8 pd=45.8 ps=45.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -520 200 0 0 {name=l3 lab=nbf}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 1 {name=MC3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 0 0 0 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 200 0 1 {name=MC1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -310,20 +371,20 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 200 0 1 {name=MC5 L=0.5 W=2 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MC6 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 0 0 1 {name=l6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MC4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 200 0 1 {name=MN3 L=1 W=20 nf=10 mult=1 ad=5.8 as=5.8 pd=45.8 ps=45.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 200 0 1 {name=l7 lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 200 0 1 {name=MN3 L=2 W=20 nf=10 mult=1 ad=5.8 as=5.8 pd=45.8 ps=45.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 200 0 1 {name=l7 lab=nbf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MP3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 230 -600 0 0 {name=l8 lab=ibs}
+C {lab_pin.sym} 230 -600 0 0 {name=l8 lab=ibsf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 1 {name=MP4 L=0.5 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MP5 L=0.5 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 1 {name=MP4 L=1 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MP5 L=1 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -450 0 0 {name=MP6 L=0.5 W=32 nf=8 mult=1 ad=9.28 as=9.28 pd=68.64 ps=68.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -450 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1730 -450 0 0 {name=l10 lab=vcp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MN7 L=0.5 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1730 0 0 0 {name=l12 lab=vcn}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 200 0 1 {name=MN6 L=1 W=10 nf=5 mult=1 ad=2.9 as=2.9 pd=22.9 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 200 0 1 {name=MN6 L=4 W=4 nf=2 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -200 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2130 -200 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1950 -200 0 0 {name=l14 lab=store}

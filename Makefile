@@ -37,7 +37,7 @@ build/rtl/sequencer_cosim.so: rtl/sequencer.sv rtl/sequencer_cosim.sv
 # LAYOUT
 # One Magic script a block. The scripts save their generator cells into build/layout, so they
 # run one at a time.
-LAYOUT_CELLS := iq_core combiner integrator comparator bias
+LAYOUT_CELLS := iq_core combiner squarer integrator comparator bias
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .NOTPARALLEL: layout
@@ -209,9 +209,16 @@ MODEL_BAND_RUN := $(DATASHEET_RUNS)/model_band
 
 .PHONY: noise power model-band datasheet-plots
 
+# The noise estimate at the four conditions of the note, one run folder each.
+NOISE_RUNS := tt ss ss_125 ff
+noise_tt := --corner tt
+noise_ss := --corner ss
+noise_ss_125 := --corner ss --at temp=125
+noise_ff := --corner ff
+
 noise: all
 	@rm -rf $(DATASHEET_RUNS)/noise $(DATASHEET_RUNS)/detector
-	signoff sim $(RECORDS_CONFIG) detector_noise --corner tt --out $(DATASHEET_RUNS)/noise
+	$(foreach run,$(NOISE_RUNS),signoff sim $(RECORDS_CONFIG) detector_noise $(noise_$(run)) --out $(DATASHEET_RUNS)/noise/$(run) && ) true
 	signoff sim $(CONFIG) detector --corner tt --samples 0 --out $(DATASHEET_RUNS)/detector
 
 power: all

@@ -35,7 +35,7 @@ let vref_v = v(vref)
 print ibc_ua ibs_ua ibi_ua ibs_ratio ibc_ratio supply_ua vcm_v vbn_v vbmux_v vref_v
 
 * POWER-DOWN
-* ibs keeps flowing, so that the squarer's filtered lines hold their charge.
+* ibs and ibi keep flowing: the squarer's filtered lines hold their charge and the integrator stays settled.
 alter vpd dc = $&v(vdd)
 op
 let ibc_pd_ua = 1e6 * i(vmc)

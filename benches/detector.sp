@@ -49,6 +49,9 @@ xbstrobe strobe_a 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 .include ../spice/detector.spice
 xdut vdd 0 ip in qp qn vbmux vref ibc ibs ibi sel pair cf rst hold smp strobe cmp pd detector
 
+* KLU gives the same figures to the printed digits in about 90 % of the time.
+.option klu
+
 .control
 save v(vdd) v(cmp) v(xdut.vout) v(xdut.vsample)
 * A step limit of 40 ps stalled ngspice on a slot edge, so keep it off the 50 ns grid

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading the specification and the plan alone, with worked cases at the worst corners and the budgets computed again. Each fault that could be shown with a failing case is listed below with its fix and the run that covers it. A second reading of the plan added two more cases (rows 9 and 10). The current memory changed the detector's architecture, so the changed design was read again by one reviewer who had only the specification and the design, and who hunted failing cases at the worst corner. Its two faults are rows 12 and 13, and rows 11 and 14 are faults of the same change found by the whole-loop and sign runs. Row 15 was found by the detector's noise estimate, made for the datasheet. Figures are from the schematic at tt unless the row says otherwise, and each names the command that made it.
+The plan was reviewed before any circuit work by reading the specification and the plan alone, with worked cases at the worst corners and the budgets computed again. Each fault that could be shown with a failing case is listed below with its fix and the run that covers it. A second reading of the plan added two more cases (rows 9 and 10). The current memory changed the detector's architecture, so the changed design was read again by one reviewer who had only the specification and the design, and who hunted failing cases at the worst corner. Its two faults are rows 12 and 13, and rows 11 and 14 are faults of the same change found by the whole-loop and sign runs. Row 15 was found by the detector's noise estimate, made for the datasheet. Row 16 is finding 11 of the review of the plan's second stage. The noise work changed the detector's bias and squarer and its power-down, so the changed design was read once more by one reviewer who had only the specification and the design and who hunted failing cases at the worst corner. Its faults are rows 17 to 22. Figures are from the schematic at tt unless the row says otherwise, and each names the command that made it.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - Found by the review of the changed detector: the first decision after reset read about 3.6 mV more I-stronger than later ones at ss, 1.62 V, -40 C, and a Q-stronger first decision failed in 3 of 30 mismatch samples. The bench had tested only I first and Q second. The idle pair's common source floated, and its voltage at turn-on depended on how long the pair had been idle.
      - Blocks detector_sign
      - Two PMOS switches tie the idle pair's source to the dump, which sits at the pair's source voltage. The detector bench now decides Q first, then I, then Q, then equal.
-     - Rows detector_sign and detector_sign_fast_hot in ``signoff run signoff/mullion_iq.toml``. With the same stimulus in three decisions the readings at ss, -40 C went from +10.3, +13.9, +13.8 mV to +16.4, +15.9, +16.3 mV. At 125 C the first decision still reads about 4 mV lower (10.5 against 14.6 mV at ss), which is not traced.
+     - Rows detector_sign and detector_sign_fast_hot in ``signoff run signoff/mullion_iq.toml``. With the same stimulus in three decisions the readings at ss, -40 C went from +10.3, +13.9, +13.8 mV to +16.4, +15.9, +16.3 mV. At 125 C the bench's first decision reads lower. In a copy with four Q-stronger decisions at ss, 1.62 V, 125 C they read 9.0, 11.8, 13.1 and 13.7 mV. The bench starts from a DC operating point without the LO, so the memory's first store ends 12 mV from its later value and the integrator's first reset level 3 mV (traced in the same run), and the later decisions still settle by about 1 mV each. In the IP the LO runs and the detector is powered while rst_n is low. detector_noisy starts from power-down with the LO running, and its first decision reads at or above the later ones (samples 1 and 2 at ss, 125 C: -12.3 and -14.2 mV against -9.3 and -10.9 mV for the same sign later).
    * - 13
      - Found by the same review: after a far Q-stronger decision the next one lost about 4 mV at ss, -40 C, because Cf discharged through three switches in series with a time constant near 19 ns against 25 ns of reset.
      - Costs margin
@@ -85,5 +85,40 @@ The plan was reviewed before any circuit work by reading the specification and t
    * - 15
      - The detector's decision noise, estimated from .noise, is 9.55 mV rms at the comparator input at ss, 1.62 V, -40 C, against 16.1 mV for 0.2 dB without mismatch and 6.8 mV for the mismatch seed with the least margin. A decision at exactly 0.2 dB then goes wrong about once in 20, and about once in four for that seed. Most of the noise is the bias cell's reference and mirror devices, passed to the integrator in the squarer's current.
      - Costs margin
-     - None yet. Larger bias devices or a low-pass filter on the squarer's bias line would lower the dominant term, but a filter must settle within the first slot after each power-up of the detector. Neither has been tried.
-     - ``make noise`` (note "Decision noise of the detector"). ``make model-band`` replays the model's search with this noise on every decision: every search at tt, ss and ff stays at or above 28 dB (least 31.7 dB), and with the ss noise scaled to stand for the least-margin seed 99.6 % do at the worst frequency (note "The model across the band"). The transistor loops run without noise.
+     - Row 16.
+     - Fixed by the design of row 16. ``make noise`` and the project row detector_sign_noisy cover it.
+   * - 16
+     - The noise budget could not be met through the bias cell. With the bias cell silent the squarer's own share at ss, -40 C was 3.40 mV, and with the OTA, comparator and kT/C 3.54 mV against 2.5 mV. A filter that settles to 0.1 % in the 100 ns before the first reset slot has its corner above 11 MHz and removes 9 % of the noise at 5 MHz.
+     - Blocks the noise budget and the phase decision
+     - The detector mirrors copy a diode of their own through a 220k and 1.8 pF filter, the squarer's mirror and sink lines are filtered the same way, and its stack and cascode nodes have 7 pF each. Every filter node is held by a diode that runs through power-down, so it keeps its charge. The squarer's sinks and memory sink are longer, the combiner's tail diode takes 80 uA so that it mirrors 1.25 times and not 10 times, and vbmux has 7 pF (note "Decision noise of the detector").
+     - ``make noise`` at tt, ss at -40 C and 125 C, and ff, with the squarer at its signal current, and the project row detector_sign_noisy: 30 seeds each at ss, 1.62 V, -40 C and 125 C with seeded noise sources from the estimate, from power-up. ff stays above 2.5 mV after three attempts (signoff/pending).
+   * - 17
+     - The first decision after the detector's power-up read about 10 mV towards Q at ss, 1.62 V, 125 C, because the integrator had not settled from power-down when the first sample was taken. With I stronger in the first decision, 3 of 6 mismatch samples decided wrong (a copy of detector_noisy with I first).
+     - Blocks detector_sign after power-up
+     - ibi runs through power-down, so the integrator stays biased, and the datasheet asks rst_n low for at least 300 ns. detector_noisy decides I first, 355 ns after pd falls, then Q, then I, while the detector bench decides Q first.
+     - detector_noisy in ``signoff run signoff/mullion_iq.toml``. On sample 2 at ss, 125 C without the noise sources, I first read -8.2 mV with the integrator powered down and -18.2 mV with it biased, against -19.0 mV with no power-down at all.
+   * - 18
+     - From power-on the filtered lines settle slowly: at ss, -40 C the squarer's nbf is within 1 mV after 9.0 us, vcn and the stack after 5 us, the bias cell's line after 4.2 us. A calibration released 1 us after power-on decided wrong by about 0.56 V, and one at 4 us decided right with 1.5 mV less margin (runs of the review from vdd = 0).
+     - Blocks calibration soon after power-on
+     - The datasheet asks 10 us from supply and ibias to the first release of rst_n. A faster start-up (a bypass of the filter resistors while rst_n is low) is not built.
+     - The review's runs only. No bench starts the IP from vdd = 0 (signoff/pending).
+   * - 19
+     - The squarer's output mirror at L = 1 µm pulled net1 down by 106 mV at ss, 1.62 V, -40 C, and left the core's cross devices 15 mV short of saturation.
+     - Costs margin
+     - MP4 and MP5 are back at L = 0.5 µm.
+     - Detector bench at ss, -40 C without mismatch: the margin went from 11.9 to 14.1 mV (scratch copy of the run), and the noise at ff from 2.47 to 2.66 mV with one pair on (``make noise``).
+   * - 20
+     - MP3, which feeds the squarer's bias stack, works in triode at ss, 1.62 V, -40 C (VDS 0.17 V against VDSAT 0.20 V) and gives 6.6 uA against 8.8 uA in its diode. The stack current then follows vdd.
+     - Costs margin
+     - Not changed. It comes from the first stage's squarer and the sign rows hold with it.
+     - detector_sign at ss, -40 C in ``signoff run signoff/mullion_iq.toml``.
+   * - 21
+     - The combiner's tails give 61 to 66 uA at ss, 1.62 V, -40 C against 100 uA, because their VDS is 0.20 to 0.25 V, so the squarer's input diodes run near 3 uA. The first stage's combiner gave 69 to 74 uA at the same point (scratch operating point with the first stage's cells).
+     - Costs margin
+     - Not changed. It is the same property of the first stage's combiner, about 10 % lower with the new bias chain.
+     - detector_sign at ss, -40 C, and signoff/pending (detector_extracted_rows), where the input diodes' current sets how much the drawn wiring costs.
+   * - 22
+     - When the drain switches closed at power-up, the channel charge of the ibc mirror kicked the filtered line by 30 mV, which then decayed with a time constant of about 0.7 us. The mirror currents were 9 % high after release and drifted through the calibration.
+     - Minor
+     - A switch to vdd (M17) takes the ibc mirror's current in power-down, so the mirror never leaves saturation, and ibi runs through power-down.
+     - detector_noisy (from power-up) in ``signoff run signoff/mullion_iq.toml``.

@@ -219,7 +219,7 @@ proc cap {w x yb top} {
 # NET LINES
 # From the devices outward. The filtered mirror gate line (net1) has a grounded shield line on
 # each side, and pd and its inverter output (net2) take the far lines, away from the sensitive ones.
-set lines {shield1 net1 shield2 net7 vbn ibias vref vbmux vcm vbsf net5 net6 net3 net4 ibs ibi ibc net2 pd vdd vss}
+set lines {shield1 net1 shield2 net7 vbn ibias vref vbmux vcm vbsf net5 net6 net3 ibs ibi ibc net2 pd vdd vss}
 set index 0
 foreach net $lines {
     set busx($net) [expr {-1.5 - 0.8 * $index}]
@@ -257,9 +257,10 @@ rect nwell 0.6 [lindex $ys 0] [expr {$pmosx + 8.75}] [lindex $ys end]
 set cursor [expr {$cursor - 0.8}]
 
 # INVERTER NMOS AND DETECTOR SWITCHES
+# Each power-down switch sits under the drain switch that shares its source.
 single sky130_fd_pr__nfet_01v8 0.5 0.15 vss net2 pd
 single sky130_fd_pr__nfet_01v8 1 0.15 net3 ibc net2
-single sky130_fd_pr__nfet_01v8 1 0.15 net4 ibi net2
+single sky130_fd_pr__nfet_01v8 2 0.15 net3 vdd pd
 set cursor [expr {$cursor - 1.0}]
 
 # FOLLOWER REPLICA
@@ -285,15 +286,15 @@ tie [expr {$refx - 2.15}] [expr {$y - 0.3}] vss
 # device. Each side holds four XM12 fingers and one of XM13 (left) or XM14 (right) next to XM16,
 # with a dummy finger at the outer end. The three guard rings share their inner sides.
 set cursor [expr {$cursor - 0.8}]
-set y [band 2.2 2.2]
-set tracks {vss -0.84 net3 -0.42 ibs 0.0 net4 0.42 net7 0.84}
+set y [band 5.2 5.2]
+set tracks {vss -0.84 net3 -0.42 ibs 0.0 ibi 0.42 net7 0.84}
 set leftx 15.2
 set diodex [expr {$leftx + 16.155}]
 set rightx [expr {$diodex + 16.155}]
-lassign [fingers sky130_fd_pr__nfet_01v8 2 4 6 $leftx $y {vss vss net3 vss net3 vss ibs} $tracks {1 5} {0 0}] x0 pitch gatey
+lassign [fingers sky130_fd_pr__nfet_01v8 8 4 6 $leftx $y {vss vss net3 vss net3 vss ibs} $tracks {1 5} {0 0}] x0 pitch gatey
 set bar0 [expr {$x0 + 1.5 * $pitch}]
-lassign [fingers sky130_fd_pr__nfet_01v8 2 4 1 $diodex $y {vss net7} $tracks {} {0 1}] x0 pitch gatey
-lassign [fingers sky130_fd_pr__nfet_01v8 2 4 6 $rightx $y {net4 vss net3 vss net3 vss vss} $tracks {0 4} {5 6}] x0 pitch gatey
+lassign [fingers sky130_fd_pr__nfet_01v8 8 4 1 $diodex $y {vss net7} $tracks {} {0 1}] x0 pitch gatey
+lassign [fingers sky130_fd_pr__nfet_01v8 8 4 6 $rightx $y {ibi vss net3 vss net3 vss vss} $tracks {0 4} {5 6}] x0 pitch gatey
 set bar1 [expr {$x0 + 0.5 * $pitch}]
 via1 $bar0 $gatey
 via1 $bar1 $gatey

@@ -11,8 +11,12 @@ T {MUX PARK LEVEL} 1500 -580 0 0 0.3 0.3 {}
 T {FOLLOWER REPLICA} 2000 -580 0 0 0.3 0.3 {}
 T {INTEGRATOR REFERENCE} 2580 -580 0 0 0.3 0.3 {}
 T {minimum inverter} -765 -95 0 0 0.2 0.2 {}
-T {drain switches, open
-in power-down} -300 -90 0 0 0.2 0.2 {}
+T {M10 opens ibc in power-down, when M17
+takes the current to vdd, so M12 never
+leaves saturation and no channel charge
+kicks the filtered line at power-up. ibi
+runs through power-down: the integrator
+then needs no settling before a decision} -300 -90 0 0 0.2 0.2 {}
 T {RF: 220k, with CF a 0.4 MHz corner
 on the mirrors' gate line} -500 -140 0 0 0.2 0.2 {}
 T {CF: 1.8 pF. The reference runs
@@ -23,14 +27,17 @@ mirrors it 1.25 times, not 10} -315 215 0 0 0.2 0.2 {}
 T {bias unit, 10 uA, runs
 in power-down: it holds the
 squarer's filtered lines} -115 215 0 0 0.2 0.2 {}
-T {bias unit, 10 uA} 85 215 0 0 0.2 0.2 {}
+T {bias unit, 10 uA, on
+in power-down} 85 215 0 0 0.2 0.2 {}
 T {20k, keeps sink
 kickback off ibias} 310 -175 0 0 0.2 0.2 {}
 T {bias unit, 10 uA} 320 215 0 0 0.2 0.2 {}
 T {bias unit} 690 215 0 0 0.2 0.2 {}
 T {M15, M16: the detector mirrors'
-own 2/4 diode, so that the 1/0.5
-reference keeps setting vbn} 760 240 0 0 0.2 0.2 {}
+own 8/4 diode, so that the 1/0.5
+reference keeps setting vbn. Wide
+for area and a low VGS, which keeps
+M15 near M3's VDS} 760 240 0 0 0.2 0.2 {}
 T {PMOS unit, 10 uA at low Vdsat} 480 -355 0 0 0.2 0.2 {}
 T {PMOS unit} 1110 -410 0 0 0.2 0.2 {}
 T {20k at 10 uA: 0.20 V} 1035 140 0 0 0.2 0.2 {}
@@ -88,7 +95,6 @@ N 30 -10 30 40 {}
 N -330 10 -330 -40 {}
 N -330 40 -310 40 {}
 N 70 10 70 -40 {}
-N 70 40 90 40 {}
 N -840 -150 -820 -150 {}
 N -840 150 -820 150 {}
 N -780 -150 -770 -150 {}
@@ -241,6 +247,10 @@ N 880 150 880 190 {}
 N 870 190 880 190 {}
 N 870 180 870 190 {}
 N 870 190 870 450 {}
+N -290 120 -330 120 {}
+N -290 60 -290 40 {}
+N -290 90 -300 90 {}
+N 70 10 70 70 {}
 C {iopin.sym} -1050 -500 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1050 450 0 1 {name=p2 lab=vss}
 C {ipin.sym} -700 -250 0 0 {name=p3 lab=ibias}
@@ -255,16 +265,14 @@ C {iopin.sym} -130 70 0 0 {name=p11 lab=ibs}
 C {iopin.sym} 70 -40 0 0 {name=p12 lab=ibi}
 C {sky130_fd_pr/nfet_01v8.sym} -350 40 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -310 40 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 50 40 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 90 40 0 1 {name=l10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -150 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -800 150 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} -530 -100 0 0 {name=RF L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -550 -100 0 0 {name=l1 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -530 150 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -350 150 0 0 {name=M12 L=4 W=16 nf=8 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -150 150 0 0 {name=M13 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 50 150 0 0 {name=M14 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -350 150 0 0 {name=M12 L=4 W=64 nf=8 mult=1 ad=18.56 as=18.56 pd=132.64 ps=132.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 150 0 0 {name=M13 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 50 150 0 0 {name=M14 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -150 0 0 {name=R1 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 180 -150 0 0 {name=l2 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 450 150 0 1 {name=M1 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -272,7 +280,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 650 150 0 0 {name=M2 L=0.5 W=1 nf=1 mult=1 ad=0.2
 C {sky130_fd_pr/pfet_01v8.sym} 690 -400 0 1 {name=M3 L=0.5 W=8 nf=2 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M4 L=0.5 W=8 nf=2 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -400 0 0 {name=M15 L=0.5 W=8 nf=2 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 850 150 0 0 {name=M16 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 850 150 0 0 {name=M16 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1020 100 0 0 {name=R2 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 100 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 100 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
@@ -292,3 +300,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2600 100 0 0 {name=R6 L=89.35 model=res_hi
 C {lab_pin.sym} 2580 100 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -300 0 0 {name=C4 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 100 0 0 {name=C5 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -270 90 0 1 {name=M17 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -290 40 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} -300 90 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} -250 90 0 1 {name=l13 lab=pd}

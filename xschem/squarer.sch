@@ -61,8 +61,9 @@ T {0.5 pF, 100 MHz pole
 strips the 2 fLO term} 1285 -395 0 1 0.2 0.2 {}
 T {wide lvt, keeps V(o)
 high for MC3 and MC6} 1460 -555 0 1 0.2 0.2 {}
-T {1:1 core copy, L = 1
-for low noise} 1560 -585 0 0 0.2 0.2 {}
+T {1:1 core copy, short L: a
+longer one pulls net1 down into
+the core's headroom at ss, -40 C} 1560 -585 0 0 0.2 0.2 {}
 T {cascode, MOhm output
 resistance at out} 1840 -410 0 0 0.2 0.2 {}
 T {wide cascode,
@@ -376,8 +377,8 @@ C {lab_pin.sym} 1120 200 0 1 {name=l7 lab=nbf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MP3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 230 -600 0 0 {name=l8 lab=ibsf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -450 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 1 {name=MP4 L=1 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MP5 L=1 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 1 {name=MP4 L=0.5 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=MP5 L=0.5 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=34.32 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -450 0 0 {name=MP6 L=0.5 W=32 nf=8 mult=1 ad=9.28 as=9.28 pd=68.64 ps=68.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -450 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1730 -450 0 0 {name=l10 lab=vcp}

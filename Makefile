@@ -49,8 +49,18 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-layout-plot: build/layout/iq_core.gds
-	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/iq_core.gds -rd png=doc/iq_core_layout.png
+# The detector placed and wired from its four drawn cells. It stays out of `make` and the sign-off
+# while the drawn detector misses its sign row (signoff/pending).
+.PHONY: detector-layout
+
+detector-layout: layout
+	@rm -f build/layout/detector.gds
+	$(MAGIC) layout/detector.tcl < /dev/null > build/layout/detector.log 2>&1
+	@test -f build/layout/detector.gds || { tail -20 build/layout/detector.log; exit 1; }
+
+# One picture a drawn block, for the README and the datasheet.
+layout-plot: layout detector-layout
+	$(foreach cell,$(LAYOUT_CELLS) detector,klayout -zz -r layout/plot_layout.py -rd gds=build/layout/$(cell).gds -rd png=doc/$(cell)_layout.png && ) true
 
 # MAIN JOB
 calibrate: all
@@ -223,7 +233,7 @@ noise: all
 
 power: all
 	@rm -rf $(DATASHEET_RUNS)/power
-	signoff sim $(RECORDS_CONFIG) power_blocks --corner tt --out $(DATASHEET_RUNS)/power
+	$(foreach corner,$(DATASHEET_CORNERS),signoff sim $(RECORDS_CONFIG) power_blocks --corner $(corner) --out $(DATASHEET_RUNS)/power/$(corner) && ) true
 
 # The model alone by AC at the three corners' parameter files and at the ends of the RC spread.
 # It runs in seconds, without signoff.

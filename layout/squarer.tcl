@@ -499,7 +499,7 @@ fet pfet_01v8_lvt 1 0.35 1 mem out net6
 fet nfet_01v8 0.42 0.15 1 vss net6 store
 fet nfet_01v8_lvt 1 0.15 1 mem out store
 cap 15.6 mem vss
-fet nfet_01v8 2 4 2 vss net5 mem
+fet nfet_01v8 2 1 5 vss net5 mem
 fet nfet_01v8_lvt 5 0.5 4 net5 out vcn
 fet pfet_01v8_lvt 4 0.5 8 net4 out vcp
 

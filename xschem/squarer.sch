@@ -69,8 +69,9 @@ resistance at out} 1840 -410 0 0 0.2 0.2 {}
 T {wide cascode,
 low VGS} 1840 40 0 0 0.2 0.2 {}
 T {memory, stores the core
-copy in the reset slot,
-4/4 for low noise} 1870 215 0 0 0.2 0.2 {}
+copy in the reset slot. Short: at
+1.62 V and 125 C its gate must store
+the core's whole current below vdd} 1870 215 0 0 0.2 0.2 {}
 T {MS1, MS2: store switch, 1 um, its injection
 is constant over the four slots and
 cancels in the correlation} 2220 -120 0 0 0.2 0.2 {}
@@ -385,7 +386,7 @@ C {lab_pin.sym} 1730 -450 0 0 {name=l10 lab=vcp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MN7 L=0.5 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1730 0 0 0 {name=l12 lab=vcn}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 200 0 1 {name=MN6 L=4 W=4 nf=2 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 200 0 1 {name=MN6 L=1 W=10 nf=5 mult=1 ad=2.9 as=2.9 pd=22.9 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -200 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2130 -200 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1950 -200 0 0 {name=l14 lab=store}

@@ -61,13 +61,13 @@ Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 
 | ip, in, qp, qn | output | mixer gate drive, 150 fF per side, DC about 0.45 V |
 | ibias | input | 10 µA reference current, sunk |
 | clk | input | 20 MHz code clock, CMOS levels |
-| rst_n | input | active low, its rising edge starts a calibration |
+| rst_n | input | active low for at least 300 ns, its rising edge starts a calibration; the first release comes at least 10 µs after power-on |
 | done | output | high once the code is final |
 | t0 to t5 | output | trim code read back, t0 the LSB |
 
 ## Calibration
 
-After rst_n rises, two clocks synchronise the reset and six decisions of six slots follow, most significant bit first. In each decision the trial code is applied, the integrator is reset while the squarer's memory stores the current of I through pair B, the integrator output is sampled, and then I and Q pass through pair A and pair B in the order I(A), Q(B), Q(A), I(B). The comparator decides in the sixth slot (cmp = 1 means I is stronger, so the bit is cleared). The half-LSB leg of each bank is off during the search and turns on when done rises, so the final setting is code + 0.5 and the search rounds. done rises on the 38th clock edge after rst_n, the detector is then powered down and the code holds.
+After rst_n rises, two clocks synchronise the reset and six decisions of six slots follow, most significant bit first. In each decision the trial code is applied, the integrator is reset while the squarer's memory stores the current of I through pair B, the integrator output is sampled, and then I and Q pass through pair A and pair B in the order I(A), Q(B), Q(A), I(B). The comparator decides in the sixth slot (cmp = 1 means I is stronger, so the bit is cleared). The half-LSB leg of each bank is off during the search and turns on when done rises, so the final setting is code + 0.5 and the search rounds. done rises on the 38th clock edge after rst_n, the detector is then powered down and the code holds. In power-down the combiner's tails and the squarer's output stop, while the detector's filtered bias lines and the integrator stay biased, so that the next calibration needs no settling of them.
 
 ## Running
 
@@ -75,16 +75,16 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the sequencer library, the core's layout (build/layout/iq_core.gds) and the Verilog-A model (build/model/mullion_iq.osdi) |
+| `make` | builds the netlists, the sequencer library, the layout of every drawn block (build/layout/*.gds) and the Verilog-A model (build/model/mullion_iq.osdi) |
 | `make calibrate` | runs one calibration at tt and 868 MHz and prints its results |
 | `make test` | builds everything, runs the Python tests, then `signoff run` on signoff/iq_core.toml and signoff/mullion_iq.toml |
-| `make layout-plot` | draws doc/iq_core_layout.png from the layout |
+| `make layout-plot` | draws doc/CELL_layout.png of every drawn block from its layout |
 | `make plots` | draws doc/loop_868_tt.png from the record of `make calibrate`, or from the record that LOOP_RECORD names |
 | `make core-ac`, `make threshold` | recorded runs: AC of iq_core over all codes, and the detector's decision threshold with Q leading and lagging |
 | `make model-params` | runs the model bench at tt, ss and ff and writes the fitted parameters into model/params_*.spice |
 | `make yield` | the 200-draw trim yield of the model at ss, written into its note |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, with its slack at the slow and fast corners |
-| `make model-band`, `make datasheet-plots`, `make noise`, `make power` | recorded runs of the datasheet: the model across the band at tt, ss and ff, the AC band records of the extracted core and the datasheet's plots, the detector's decision noise estimate from .noise, and the power by block |
+| `make model-band`, `make datasheet-plots`, `make noise`, `make power` | recorded runs of the datasheet: the model across the band at tt, ss and ff, the AC band records of the extracted core and the datasheet's plots, the detector's decision noise estimate from .noise at tt, ss at -40 C and 125 C, and ff, and the power by block at tt, ss and ff |
 | `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 2012 s (33 min 32 s, as it printed) on 2026-12-21 at the commit of the results above. The spec check of mullion_iq took 1899 s of it and its planted faults 82 s, and the sign-off of iq_core ran beside it (its spec check 367 s). The longest single runs are the loops, which ended 17 minutes after the start of the spec check, and the 90 detector runs of about 50 s each fill the cores beside them. The model, yield, logic and flow benches added to this run take about 1, 1.5, 1 and 2 minutes alone. A second clean-clone run, at commit "Datasheet and README cite the clean-clone sign-off run; the model's draw deck prints a one-point AC group whole", took 1798 s (29 min 58 s) and gave every figure the same, mismatch samples included. Before those benches were added, two clean-clone runs took 1753 s and 1979 s.
@@ -95,12 +95,12 @@ CI runs `.ci/run`, which checks the tools, installs the Python packages and runs
 |---|---|
 | xschem/ | leaf cells (rccr_network, sf_buffer, bias, combiner, squarer, integrator, comparator), drawn by hand, each size with its reason beside the device |
 | spice/ | upper levels: iq_core, detector, sequencer (the d_cosim wrapper) and mullion_iq |
-| layout/ | the Magic script of iq_core and the script of its picture |
+| layout/ | one Magic script a drawn block (iq_core, bias, combiner, squarer, integrator, comparator) and the script of their pictures |
 | rtl/ | the sequencer and its cosimulation top |
 | model/ | the Verilog-A model of network, followers and detector, its fitting from block benches, and the fitted parameters of each corner |
 | flow/ | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | benches/ | ngspice decks, their post scripts, and the configurations of the recorded runs (records.toml, crossings.toml) |
 | tools/ | the sine fit (amplitude mismatch, phase error and image rejection from the four outputs) and the scripts that write the recorded runs into their notes |
 | tests/ | pytest tests, the sequencer's Icarus testbench, test cases and the planted faults |
-| signoff/ | the configurations (mullion_iq and iq_core), the copied limits and the pending list |
+| signoff/ | the configurations (mullion_iq, iq_core and bias), the copied limits and the pending list |
 | doc/ | the datasheet, the design review table, the design notes and the plots |

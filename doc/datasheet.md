@@ -24,7 +24,7 @@ The detector sends I alone or Q alone into one squarer, alternately through each
 | ip, in, qp, qn | output | mixer gate drive, 150 fF per side, DC about 0.45 V |
 | ibias | input | 10 µA reference current, sunk |
 | clk | input | 20 MHz code clock, CMOS levels |
-| rst_n | input | active low, its rising edge starts a calibration |
+| rst_n | input | active low for at least 300 ns, its rising edge starts a calibration |
 | done | output | high once the code is final |
 | t0 to t5 | output | trim code read back, t0 the LSB |
 
@@ -65,7 +65,7 @@ The band rows by AC are small-signal figures of the extracted core at the code t
 
 ## Calibration timing
 
-A calibration starts on the rising edge of rst_n. Two clocks synchronise the reset, and six decisions of six 50 ns slots follow, most significant bit first. Each decision runs these slots:
+A calibration starts on the rising edge of rst_n. The detector is powered from the falling edge of rst_n, so rst_n must stay low for at least 300 ns, and its first release after power-on must come at least 10 µs after vdd and ibias, while the filtered bias lines settle (design review rows 17 and 18). Two clocks synchronise the reset, and six decisions of six 50 ns slots follow, most significant bit first. Each decision runs these slots:
 
 | Slot | Input to the squarer | Integrator | What happens |
 |---|---|---|---|
@@ -101,15 +101,16 @@ The sum matches the 5.49 mW of loop_868 at tt. The sequencer's logic acts throug
 
 ## Detector decision noise
 
-ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the decision noise is an estimate from .noise at the operating points of the integrating and holding slots (`make noise`, note "Decision noise of the detector"). It is taken at the comparator input and set against the integrator difference that 0.2 dB between I and Q makes there.
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the decision noise is an estimate from .noise at the operating points of the integrating and holding slots, with the squarer at its signal current (`make noise`, note "Decision noise of the detector"). It is taken at the comparator input, where 0.2 dB between I and Q makes 19.8 mV at tt without mismatch (detector bench).
 
-| Corner | Rms noise (mV) | Signal at 0.2 dB, no mismatch (mV) | Signal / noise | P(wrong sign) | Noise as I/Q difference (dB rms) |
+| Condition | Rms noise, one pair on (mV) | Both pairs on (mV) | No signal (mV) | Squarer's share (mV) | Bias cell's share (mV) |
 |---|---|---|---|---|---|
-| tt | 5.22 | 20.8 | 3.98 | 3 × 10⁻⁵ | 0.050 |
-| ss, -40 C | 9.55 | 16.1 | 1.69 | 0.05 | 0.12 |
-| ss, 125 C | 4.08 | 10.5 | 2.57 | 0.005 | 0.078 |
+| tt, 1.8 V, 27 C | 2.15 | 2.36 | 1.75 | 1.86 | 0.38 |
+| ss, 1.62 V, -40 C | 1.82 | 1.97 | 1.69 | 1.46 | 0.04 |
+| ss, 1.62 V, 125 C | 2.28 | 2.45 | 1.89 | 1.90 | 0.37 |
+| ff, 1.98 V, 125 C | 2.66 | 2.67 | 2.58 | 2.25 | 0.90 |
 
-Against the least margin of the mismatch seeds (6.8 mV at ss, -40 C), the same noise gives a wrong sign about once in four decisions at exactly 0.2 dB. The current into the integrator carries most of the noise, and most of that comes from the bias cell's reference and mirror devices. The estimate leaves out the LO, the slot switching, the latch's regeneration, and supply and reference noise. The error that it puts on the balance point (0.05 to 0.12 dB rms) lies inside the trim's half step at 868 MHz (0.13 dB). The transistor loops run without noise. `make model-band` replays the model's search 2000 times at each frequency with this noise on every decision (note "The model across the band"): every search at tt, ss and ff stays at or above 28 dB, the least being 31.7 dB (ff, 750 MHz). With the ss noise scaled by 16.1/6.8 to stand for the least-margin seed, 99.6 % of the searches at the worst frequency (925 MHz) reach 28 dB and the least gives 27.0 dB.
+The budget is 2.5 mV at every corner, with the squarer's share within 2.3 mV at ss, -40 C and the bias cell's within 0.8 mV. ff misses both by about 0.1 mV and stands in signoff/pending. The first detector gave 5.22 mV at tt and 9.55 mV at ss, -40 C, most of it from the bias cell. At tt the noise is 0.02 dB rms of balance error at 868 MHz. The project row detector_sign_noisy runs the sign test as a transient with seeded noise of the estimated size, from power-up, over 30 seeds at ss, 1.62 V, -40 C and 125 C (electrical characteristics). The estimate leaves out the slot switching, the followers' noise near fLO and supply and reference noise.
 
 ## Across the band
 
@@ -168,9 +169,33 @@ The flow is timed on the extracted parasitics at 20 MHz with a derate of 0.95 ea
 
 ## Layout
 
-The core (network, switch banks and both followers) is drawn in Magic with the I and Q branches in common centroid. It passes the kit's KLayout DRC deck and Magic's full rules, and LVS matches with 256 devices and 18 ports. Its extraction is capacitance only (3837 fF of wiring). The picture is drawn by `make layout-plot`.
+Every analog block is drawn in Magic by its own script in layout/, with the kit's device generators and its own wires. Each passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in LVS, and `make layout-plot` draws the pictures below.
+
+| Block | Size (µm) | Devices in LVS | Wiring (fF) | Matching | Configuration |
+|---|---|---|---|---|---|
+| iq_core | 238 × 558 | 256 | 3837 | I and Q banks in common centroid, mirrored halves | signoff/iq_core.toml |
+| bias | 210 × 129 | 29 | 933 | detector mirrors in one row around their diode, PMOS references in one array, dummies | signoff/bias.toml |
+| combiner | 72 × 134 | 55 | 603 | pairs A and B as A B B A with dummies, mux switches beside the pair units in the same order | scratch run (note "Combiner layout") |
+| squarer | 156 × 226 | 36 | 1596 | core in one common-centroid array, sinks and output mirror interdigitated | scratch run (note "Squarer layout") |
+| integrator | 110 × 246 | 70 | 1163 | input pair and mirror in common centroid, the two Cf halves in one array | scratch run (note "Integrator layout") |
+| comparator | 43 × 97 | 35 | 356 | input pair ABBA over BAAB with dummies, symmetric latch | scratch run (note "Comparator layout") |
+| detector | 273 × 400 | | | the four cells above placed and wired; dp and dn mirror images, 107 µm each | DRC only in the build; LVS and the sign row in a scratch run (note "Detector layout") |
+
+The core and the bias cell are simulated from their extraction in every bench that holds them. The detector is drawn, but its rows still run its schematic with wire estimates, because the drawn detector misses the sign at tt: extracted whole it holds 2.04 mV for a 0.2 dB Q decision and decides it for I. Extracted alone at tt, the combiner takes the 0.2 dB margin from 19.8 to 7.7 mV and the squarer to 11.7 mV, because the pair gate, tail and drain wiring loads nodes that the design estimated at 8 to 15 fF (signoff/pending).
 
 ![Layout of iq_core](iq_core_layout.png)
+
+![Layout of the bias cell](bias_layout.png)
+
+![Layout of the combiner](combiner_layout.png)
+
+![Layout of the squarer](squarer_layout.png)
+
+![Layout of the integrator](integrator_layout.png)
+
+![Layout of the comparator](comparator_layout.png)
+
+![Layout of the detector](detector_layout.png)
 
 ## Not yet run
 

@@ -1,56 +1,75 @@
 # Decision noise of the detector
 
-The detector decides the sign of a small integrator difference once a decision, and the transistor runs cannot show how often noise turns that sign over. ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the figures below are an estimate built from .noise at fixed operating points. They are not a simulation of the clocked circuit.
+The detector decides the sign of a small integrator difference once a decision, and noise on that difference turns the sign over near balance. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise is estimated from .noise at fixed operating points, and the sign test is then run again as a transient with seeded noise sources of that size.
+
+The first detector had 9.55 mV rms at the comparator input at ss, -40 C, against 16.1 mV of signal at 0.2 dB. 87 % of it came from the bias cell's 1/0.5 reference diode, its 1/0.5 mirror into the squarer and its 1/0.15 pass device, and the squarer multiplied that current by its own mirrors (ibs reaches the output about five times over). The squarer made most of the rest.
+
+## Design
+
+Every line that biases a current source in the signal path is now filtered, and every filter node is held by a diode that runs through power-down, so it keeps its charge and the detector needs no settling of it before a decision.
+
+- **Bias cell.** The detector mirrors copy a diode of their own (M16, 8/4, fed by the PMOS copy M15), not the 1/0.5 reference, whose size the followers' 60/0.5 sinks need. The gate line passes RF (220k) into CF (1.8 pF), a corner near 0.4 MHz. The mirrors are 8/4 units in one row: eight for ibc, one each for ibs and ibi.
+- **ibc at 80 uA.** The combiner's tail diode MT1 is eight units at 80 uA and mirrors 1.25 times into the 100 uA tails, where a 10 uA diode mirrored 10 times. The noise of the ibc mirror and of MT1 reaches the tails four times weaker.
+- **Power-down.** ibc passes a drain switch (M10) and, in power-down, a second switch (M17) takes its current to vdd, so M12 never leaves saturation and no channel charge kicks the filtered line when pd falls. ibs and ibi run through power-down. The squarer's output mirror is opened by MPD, a PMOS in its common source, whose noise is common to MP4 and MP5.
+- **vbmux** has 7 pF. Its noise reaches the pairs' gates in common, and with signal on the pairs it becomes gain noise.
+- **Squarer.** RF1 and CF1 filter the ibs line into MP2, MP3 and MP11, and RF2 and CF2 the nb line into the sinks MN2 and MN3. The bias stack (net2) and the cascode gate vcn have 7 pF each. The sinks and their diode are 2 µm long and the memory sink MN6 is 4/4. The output mirror stays at L = 0.5 µm, because L = 1 µm pulled net1 down by 106 mV at ss, -40 C and cost the core its headroom (design review row 19).
+
+The design review (rows 16 to 22) holds the faults found in the changed design and their fixes.
 
 ## Method
 
-The bench (benches/detector_noise.sp, schematic, run by `make noise`) builds the detector from its cells with the wire estimates of the detector level, feeds I and Q at their DC level of 0.5 V behind 150 Ω and 150 fF, and takes the three detector currents, vref and vbmux from the bias cell on the 10 µA reference. The sequencer's controls are static levels through hd buffers. The squarer's memory first stores its current in the reset slot (I through pair B, Cf shorted), and its gate is then held at that value while the integrator sits in slot S1 (I through pair A, hold open). A bench-only 1 MH inductor from vout to vg gives the integrator its DC operating point and is open above a few hundred hertz.
+The bench (benches/detector_noise.sp, schematic, `make noise`) builds the detector from its cells with the detector level's wire estimates, biases it from the bias cell (extracted, as in every bench), and holds the squarer's memory gate at the value that it stores in the reset slot. Four terms are added as independent noise at the comparator input:
 
-Four terms are added as independent noise at the comparator input:
+- **Integrator input current.** Its density, read by a zero-volt source, is weighted by the transfer of the four 50 ns slots with signs +, −, −, + onto Cf (1 pF), which rejects every slow part of it.
+- **OTA.** The integrator's output noise with hold high, double-sampled 225 ns apart.
+- **Comparator.** The input-referred density of the StrongARM's input pair over a noise bandwidth of 1/(2τ), τ being the pair's integration time in a 1 mV decision.
+- **Held charge.** kT/C of the 1 pF sample and track capacitors.
 
-- **Integrator input current.** The current from the squarer into the integrator is read by a zero-volt source. Its density is weighted by the transfer of the four 50 ns slots with signs +, −, −, + onto Cf (1 pF), which rejects every slow part of it, the stored memory current included.
-- **OTA.** The output noise of the integrator with hold high, where both the sample (end of the reset slot) and the strobe (compare slot) are taken, double-sampled 225 ns apart.
-- **Comparator.** The input-referred density of a copy of the StrongARM's 16/1 input pair and tail, biased with the tail on and the drains at vdd, over a noise bandwidth of 1/(2τ). τ is the integration time of the pair, read from a transient of the comparator cell deciding 1 mV, from the tail clock at half supply to the latch nodes' mean falling by 0.4 V.
-- **Held charge.** kT/C of the 1 pF sample cap and the 1 pF track cap.
-
-benches/detector_noise_post.py does the weighting on the spectra (1 kHz to 20 GHz) and sets the total against given integrator differences. The signal is the integrator difference that a 0.2 dB difference of I and Q makes in the detector bench: 20.8 mV at tt without mismatch, and 6.8 mV, the least margin over the mismatch seeds of the sign-off run (ss, -40 C, sample 24). The error probability assumes Gaussian noise, P = Q(signal / rms noise), for one decision at exactly 0.2 dB.
+The squarer runs at its signal current. The taps are AC-coupled, so noiseless bench currents into tap_ip and tap_in set a DC difference at pair A's gates. At 250 mV peak differential a channel, the taps leave 0.15 V peak differential at the pair gates, so ±53 mV has the same mean square (one pair on), and ±75 mV twice it (both pairs on, as the phase decisions will have). A DC difference also turns the low-frequency noise at the pair gates into squared current, which the LO moves to fLO. The bench therefore loads each tap node with a noiseless 5.6k to vbmux, the impedance that it has at 868 MHz (23 fF of tap and about 10 fF of gate), and counts the pairs' own flicker noise in full, which overstates it. A run without signal is kept beside the two levels. The bench prints the squared current at each level (squared_single_ua and so on), read from the integrator's input with the memory holding the store made without signal.
 
 ## Results
 
-`make noise` ran the noise bench and the detector bench at tt. The other corners were run alone with `signoff sim benches/records.toml detector_noise --corner ss` (and `--at temp=125`) and `--corner ff`, and the detector bench at ss, -40 C and 125 C, with `--samples 0` for the nominal signal there. The least seed at ss, 125 C (7.8 mV) is that of the sign-off run, as given in the note "Sign test at ss, 125 C".
+`make noise` ran the four conditions, each with `signoff sim benches/records.toml detector_noise` into build/datasheet/noise (schematic detector, extracted bias cell). Rms at the comparator input, mV:
 
-| Corner | Input current (mV) | OTA (mV) | Comparator (mV) | kT/C (mV) | Total rms (mV) | τ (ns) |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 5.18 | 0.57 | 0.32 | 0.09 | 5.22 | 0.33 |
-| ss, 1.62 V, -40 C | 9.50 | 0.94 | 0.24 | 0.08 | 9.55 | 0.67 |
-| ss, 1.62 V, 125 C | 3.98 | 0.79 | 0.37 | 0.10 | 4.08 | 0.60 |
-| ff, 1.98 V, 125 C | 6.87 | 0.60 | 0.44 | 0.10 | 6.91 | 0.23 |
+| Condition | One pair on (total) | Squarer | Combiner | Bias cell | OTA | Comparator | Both pairs on | No signal | Squared current, one / both (µA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 2.15 | 1.86 | 0.76 | 0.38 | 0.55 | 0.32 | 2.36 | 1.75 | 11.7 / 20.0 |
+| ss, 1.62 V, -40 C | 1.82 | 1.46 | 0.55 | 0.04 | 0.91 | 0.24 | 1.97 | 1.69 | 10.0 / 16.3 |
+| ss, 1.62 V, 125 C | 2.28 | 1.90 | 0.85 | 0.37 | 0.76 | 0.37 | 2.45 | 1.89 | 12.7 / 19.8 |
+| ff, 1.98 V, 125 C | 2.66 | 2.25 | 0.81 | 0.90 | 0.57 | 0.44 | 2.67 | 2.58 | 12.8 / 18.5 |
 
-| Case | Signal (mV) | Noise (mV) | Signal / noise | P(wrong sign) | Noise as I/Q difference (dB rms) |
+The block shares split the integrator input current's term by each block's share of its density at 5 MHz. The held charge adds 0.08 to 0.10 mV everywhere.
+
+- The total meets 2.5 mV at tt and at ss, -40 C and 125 C, with one pair on and with both. At ff it is 2.66 mV, and the bias cell's share there is 0.90 mV against its 0.8 mV. Both stand in signoff/pending.
+- The squarer's share at ss, -40 C is 1.46 mV, inside its 2.3 mV. Its core devices (MC1 to MC6), the sinks and the output mirror carry most of it, each a few pA/√Hz at 5 MHz, with no single device dominating.
+- The squared current is 10 to 13 µA with one pair on. The plan's 17 µA at tt was an estimate, and the squarer note gave 4 to 7 µA from a transient with the output held at vdd/2, so the DC level of this bench lies at the top of that range.
+
+Against 0.2 dB of signal, 2.15 mV at tt is 0.02 dB rms of balance error at 868 MHz (19.8 mV of signal at tt without mismatch, detector bench), and 1.82 mV at ss, -40 C against the least margin of the sign-off seeds there gives a signal to noise ratio of about 3.5.
+
+## Attempts
+
+The budget was taken in three steps. Each was run on scratch copies of the .noise bench's netlist at the four conditions (ngspice on the run folders of `signoff sim benches/records.toml detector_noise`), first without signal, as the first estimate was made:
+
+| Step | Change | tt | ss, -40 C | ss, 125 C | ff |
 |---|---|---|---|---|---|
-| tt, no mismatch | 20.8 | 5.22 | 3.98 | 3 × 10⁻⁵ | 0.050 |
-| ss, -40 C, no mismatch | 16.1 | 9.55 | 1.69 | 0.05 | 0.12 |
-| ss, -40 C, least seed | 6.8 | 9.55 | 0.71 | 0.24 | 0.28 |
-| ss, 125 C, no mismatch | 10.5 | 4.08 | 2.57 | 0.005 | 0.078 |
-| ss, 125 C, least seed | 7.8 | 4.08 | 1.91 | 0.03 | 0.10 |
+| First detector | | 5.22 | 9.55 | 4.08 | 6.91 |
+| 1 | bias cell: filtered gate line, the pass device removed, 2/4 mirrors | | 4.61 | | |
+| 2 | squarer: filtered mirror and sink lines, sinks and memory sink longer, output mirror at L = 1 µm, ibc at 40 uA mirrored 2.5 times | 2.45 | 1.94 | 2.39 | 3.26 |
+| 3 | 7 pF on the stack, ibc at 80 uA mirrored 1.25 times | 1.72 | 1.73 | 1.86 | 2.45 |
+| 3, one pair on | 7 pF on vcn and vbmux as well, ±88 mV at the taps | 2.35 | | | 2.47 |
+| Built | output mirror back at L = 0.5 µm, mirrors 8/4, integrator biased through power-down, ±53 mV at the taps (`make noise`) | 2.15 | 1.82 | 2.28 | 2.66 |
 
-The post script prints the ratio and probability for 20.8 mV and 6.8 mV. The other rows set the printed total against their signal with the same formula. The noise bench takes about 12 s a corner, and `make noise` took 1 to 1.5 minutes with the detector bench.
+The third step met 2.5 mV at every corner, with and without signal, with the output mirror at L = 1 µm. That mirror cost 16 % of the detector's signal at ss, -40 C (design review row 19), and the 2/4 mirrors left ibs 11 % low there, so both went back, and ff rose above 2.5 mV again. A longer output mirror needs a lower bias stack first (design review row 20).
 
-The current into the integrator is nearly all of it. At 5 MHz the bias cell gives 74.5 % of that current's noise power at tt and 86.7 % at ss, -40 C, and the squarer most of the rest (25.3 % and 12.8 %). The bias cell's share comes from its 1/0.5 reference diode (XM1), the 1/0.5 mirror that feeds the squarer (XM13) and the 1/0.15 pass device in the reference path (XM10), and at tt 77 % of it is flicker noise. Any change of the squarer's bias current during S1 to S4 reaches Cf in full, and only what is slower than the slots cancels.
+## Transient with noise
 
-## What this means
+benches/detector_noisy.sp runs the sign test with two seeded Gaussian sources, each held for 1 ns, so their density is flat to 500 MHz and within 0.2 % up to 20 MHz, far past the band of the slot window. A current source at the integrator's input has the density that gives 2.11 mV on Cf through the slot pattern (ss, 125 C, the larger of the two temperatures), and a voltage source at the comparator's input 0.94 mV (OTA, comparator and held charge at ss, -40 C). signoff seeds each run, so each mismatch sample has its own noise. The bench prints the rms that it injected and the difference of each decision.
 
-The 0.2 dB sign row is met in noiseless transients, 60 of 60 and 30 of 30. With this estimate, a decision at exactly 0.2 dB goes wrong about once in 30,000 at tt, once in 20 at ss, -40 C without mismatch, and about once in four for the seed with the least margin. The row as written holds, because it is judged on transients, but the detector does not resolve 0.2 dB reliably at ss, -40 C.
-
-The effect on the trim is smaller than this suggests. The noise acts as an error of 0.05 dB rms (tt) to 0.12 dB rms (ss, -40 C) in the balance that the search finds, against a half step of 0.13 dB at 868 MHz and 0.26 dB at 433 MHz. A mistaken decision near balance moves the code by one step, which the image rejection rows at 433 and 868 MHz still cover. None of this has been run in the loop, since its transient has no noise.
-
-The design is unchanged. Larger bias devices in the detector current path, or a low-pass filter on the squarer's bias line, should reduce the dominant term, and we have not tried either.
+The detector starts in power-down. pd falls 20 ns in, and the first reset slot ends 355 ns later, which is what the sequencer gives after the datasheet's shortest rst_n pulse of 300 ns. The bench decides I stronger first, then Q, then I, the other order from the detector bench, so that the first decision after power-up is tested for both signs between the two benches. The project row detector_sign_noisy holds every decision right over 30 seeds at ss, 1.62 V, -40 C and 125 C. Its results are in the sign-off run of the README.
 
 ## What the estimate leaves out
 
-- The LO. The squarer's operating point with signal present differs from the DC one, and the squarer's noise with 17 µA of squared current is larger than at zero signal. Noise of the followers and the network near the LO frequency, which the squarer mixes down, is also left out.
-- The slot switching itself. Each slot is taken as stationary in S1's state, so the pair handovers, the Cf reversals and the charge they move are not in the estimate, and neither is the noise sampled at each Cf reversal.
-- The comparator beyond its input pair. The latch's regeneration noise and any metastability are left out, and τ depends on the 0.4 V chosen for the end of integration.
-- Supply and reference noise. vdd is ideal and the 10 µA reference is a noiseless source, so noise of the chip's reference is not included.
-- Mismatch. Every run is nominal, and the least-margin case pairs the nominal noise with a mismatch seed's signal.
-- The model and the extracted core. The detector is schematic, and no figure here comes from the model.
+- The slot switching. Each slot is taken as stationary, so the charge that the pair handovers and Cf reversals move, and the noise sampled at each reversal, are not in it.
+- The LO itself, except through the DC level above. Noise of the followers near fLO, which the squarer mixes down, is left out.
+- Supply and reference noise. vdd is ideal and the 10 µA reference is noiseless.
+- Mismatch. The estimate is nominal; the transient with noise carries the mismatch.

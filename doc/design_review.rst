@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading the specification and the plan alone, with worked cases at the worst corners and the budgets computed again. Each fault that could be shown with a failing case is listed below with its fix and the run that covers it. A second reading of the plan added two more cases (rows 9 and 10). The current memory changed the detector's architecture, so the changed design was read again by one reviewer who had only the specification and the design, and who hunted failing cases at the worst corner. Its two faults are rows 12 and 13, and rows 11 and 14 are faults of the same change found by the whole-loop and sign runs. Row 15 was found by the detector's noise estimate, made for the datasheet. Row 16 is finding 11 of the review of the plan's second stage. The noise work changed the detector's bias and squarer and its power-down, so the changed design was read once more by one reviewer who had only the specification and the design and who hunted failing cases at the worst corner. Its faults are rows 17 to 22. Figures are from the schematic at tt unless the row says otherwise, and each names the command that made it.
+The plan was reviewed before any circuit work by reading the specification and the plan alone, with worked cases at the worst corners and the budgets computed again. Each fault that could be shown with a failing case is listed below with its fix and the run that covers it. A second reading of the plan added two more cases (rows 9 and 10). The current memory changed the detector's architecture, so the changed design was read again by one reviewer who had only the specification and the design, and who hunted failing cases at the worst corner. Its two faults are rows 12 and 13, and rows 11 and 14 are faults of the same change found by the whole-loop and sign runs. Row 15 was found by the detector's noise estimate, made for the datasheet. Row 16 is finding 11 of the review of the plan's second stage. The noise work changed the detector's bias and squarer and its power-down, so the changed design was read once more by one reviewer who had only the specification and the design and who hunted failing cases at the worst corner. Its faults are rows 17 to 22, and row 23 was found by the sign-off run of that design. Figures are from the schematic at tt unless the row says otherwise, and each names the command that made it.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The plan was reviewed before any circuit work by reading the specification and t
    * - 16
      - The noise budget could not be met through the bias cell. With the bias cell silent the squarer's own share at ss, -40 C was 3.40 mV, and with the OTA, comparator and kT/C 3.54 mV against 2.5 mV. A filter that settles to 0.1 % in the 100 ns before the first reset slot has its corner above 11 MHz and removes 9 % of the noise at 5 MHz.
      - Blocks the noise budget and the phase decision
-     - The detector mirrors copy a diode of their own through a 220k and 1.8 pF filter, the squarer's mirror and sink lines are filtered the same way, and its stack and cascode nodes have 7 pF each. Every filter node is held by a diode that runs through power-down, so it keeps its charge. The squarer's sinks and memory sink are longer, the combiner's tail diode takes 80 uA so that it mirrors 1.25 times and not 10 times, and vbmux has 7 pF (note "Decision noise of the detector").
-     - ``make noise`` at tt, ss at -40 C and 125 C, and ff, with the squarer at its signal current, and the project row detector_sign_noisy: 30 seeds each at ss, 1.62 V, -40 C and 125 C with seeded noise sources from the estimate, from power-up. ff stays above 2.5 mV after three attempts (signoff/pending).
+     - The detector mirrors copy a diode of their own through a 220k and 1.8 pF filter, the squarer's mirror and sink lines are filtered the same way, and its stack and cascode nodes have 7 pF each. Every filter node is held by a diode that runs through power-down, so it keeps its charge. The squarer's sinks are longer, the combiner's tail diode takes 80 uA so that it mirrors 1.25 times and not 10 times, and vbmux has 7 pF (note "Decision noise of the detector").
+     - ``make noise`` at tt, ss at -40 C and 125 C, and ff, with the squarer at its signal current, and the project row detector_sign_noisy: 30 seeds each at ss, 1.62 V, -40 C and 125 C with seeded noise sources from the estimate, from power-up, all 60 right in the clean-clone sign-off run of the README (least margin 3.80 mV). With the memory sink back at 10/1 (row 23) tt, ss at 125 C and ff stay above 2.5 mV after three attempts (2.63, 2.71 and 3.14 mV), and ss at -40 C gives 2.25 mV (signoff/pending).
    * - 17
      - The first decision after the detector's power-up read about 10 mV towards Q at ss, 1.62 V, 125 C, because the integrator had not settled from power-down when the first sample was taken. With I stronger in the first decision, 3 of 6 mismatch samples decided wrong (a copy of detector_noisy with I first).
      - Blocks detector_sign after power-up
@@ -122,3 +122,9 @@ The plan was reviewed before any circuit work by reading the specification and t
      - Minor
      - A switch to vdd (M17) takes the ibc mirror's current in power-down, so the mirror never leaves saturation, and ibi runs through power-down.
      - detector_noisy (from power-up) in ``signoff run signoff/mullion_iq.toml``.
+   * - 23
+     - Found by the sign-off run of the changed design: with the squarer's memory sink at 4/4, its gate had to reach about 1.5 V to store the core's current at ff, 125 C, which it cannot below a 1.62 V supply. At ff, 1.62 V, 125 C the integrator then ran about 250 mV below its sample in every decision, and 29 of 30 seeds decided wrong.
+     - Blocks detector_sign_fast_hot
+     - The memory sink is back at 10/1, which costs the noise about 0.5 mV at tt and ff (signoff/pending).
+     - detector_sign_fast_hot in ``signoff run signoff/mullion_iq.toml``. With 10/1 the first four seeds at ff, 1.62 V gave margins of 20.1 to 24.0 mV at -40 C and 10.2 mV at 125 C (``signoff sim signoff/mullion_iq.toml detector --corner ff --at vdd=1.62 --samples 4``).
+

@@ -22,12 +22,15 @@ UNTRIMMED_CODE = 32
 PLOT_FREQUENCY = 868e6
 PARALLEL = 2
 
-# Decision noise at the comparator input, rms, from the estimate of `make noise` at each corner
-# (note "Decision noise of the detector"). ss is its -40 C run and ff its 125 C run.
-NOISE = {"tt": 5.22e-3, "ss": 9.55e-3, "ff": 6.91e-3}
-# The least-margin mismatch seed at ss, -40 C has 6.8 mV for 0.2 dB against 16.1 mV without mismatch.
-# Its loss of signal is taken as that much more noise, which is pessimistic where the seed's loss is an offset.
-LEAST_SEED = {"ss": 16.1 / 6.8}
+# Decision noise at the comparator input, rms, from the estimate of `make noise` at each corner with one
+# pair on (note "Decision noise of the detector"). ss is its -40 C run and ff its 125 C run.
+NOISE = {"tt": 2.63e-3, "ss": 2.25e-3, "ff": 3.14e-3}
+# The least-margin mismatch seed of the sign rows against the run without mismatch: 6.91 against 14.12 mV
+# at ss, 1.62 V, -40 C, and 9.53 against 13.13 mV at ff, 1.62 V, 125 C. Its loss of signal is taken as
+# that much more noise, which is pessimistic where the seed's loss is an offset. tt has no seeded sign row,
+# so it takes the larger of the two.
+LEAST_SEED = {"ss": 14.12 / 6.91, "ff": 13.13 / 9.53}
+LEAST_SEED["tt"] = max(LEAST_SEED.values())
 NOISE_TRIALS = 2000
 NOISE_SEED = 1
 IRR_LIMIT_DB = 28

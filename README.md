@@ -17,36 +17,44 @@ The [datasheet](doc/datasheet.md) gives the ports, the electrical characteristic
 
 ## Results
 
-The rows below were judged by `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Datasheet with the model across the band, the model's search with decision noise, design review row 15, README results of the model, logic and flow"). Both ended SIGNOFF PASS, with signoff/pending empty and every planted fault caught. The core (iq_core) is drawn in Magic and extracted with capacitance only, and loop_433, loop_868, core_1g and the iq_core configuration simulate that extracted netlist. Every other block is simulated from its xschem schematic with junction areas, and the wires between blocks are estimated loads. The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers. The detector margins (the lesser integrator difference of a seed in the right direction) were read from the runs' logs of the same sign-off run.
+The rows below were judged by `signoff run signoff/mullion_iq.toml`, `signoff run signoff/iq_core.toml` and `signoff run signoff/bias.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Memory sink back at 10/1, since a 4/4 gate could not store the core's current below 1.62 V at ff, 125 C; ..."). All three ended SIGNOFF PASS, every planted fault was caught, and signoff/pending holds the open items as parts not yet built. The core (iq_core) and the bias cell are drawn in Magic and extracted with capacitance only, and every bench that holds them simulates the extracted netlist. The detector's four cells are drawn too, and so is the detector assembled from them, but its rows still run its schematic with wire estimates, because the drawn detector misses the sign at tt (signoff/pending). The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers. The detector margins (the lesser integrator difference of a seed in the right direction) were read from the runs' logs of the same sign-off run.
 
 | Row | Limit | Worst | Where | Margin | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Image rejection after calibration, 433 MHz | ≥ 28 dB | 35.8 dB | ff | 7.8 dB | extracted core | loop_433 |
-| Image rejection after calibration, 868 MHz | ≥ 28 dB | 43.5 dB | ff | 15.5 dB | extracted core | loop_868 |
-| Calibration done, code steady, 433 MHz | ≤ 3 µs | 1.86 µs | every corner | 1.14 µs | extracted core | loop_433 |
-| Power at 868 MHz, calibration running | ≤ 12 mW | 5.49 mW | tt | 6.51 mW | extracted core | loop_868 |
+| Image rejection after calibration, 433 MHz | ≥ 28 dB | 35.8 dB | ff | 7.8 dB | extracted core and bias | loop_433 |
+| Image rejection after calibration, 868 MHz | ≥ 28 dB | 43.5 dB | ff | 15.5 dB | extracted core and bias | loop_868 |
+| Calibration done, code steady, 433 MHz | ≤ 3 µs | 1.86 µs | every corner | 1.14 µs | extracted core and bias | loop_433 |
+| Power at 868 MHz, calibration running | ≤ 12 mW | 5.64 mW | tt | 6.36 mW | extracted core and bias | loop_868 |
 | Quadrature phase error at 1.0 GHz | ≤ 2.0° | 0.43° at the row's corners; 1.04° at ss, 1.62 V, 125 C (swing run) | ss | 1.57°; 0.96° | extracted core | core_1g |
 | Output swing at 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | ss, -40 C | 52.6 mV | extracted core | core_1g |
-| Detector sign at 0.2 dB, 30 seeds, 1.62 V, -40 C and 125 C | all right | 60 of 60, least margin 6.8 mV | ss, -40 C (sample 24) | | schematic | detector |
-| Detector sign, 30 seeds, ff, 1.62 V, 125 C (project row) | all right | 30 of 30, least margin 10.7 mV | ff (sample 5) | | schematic | detector |
-| Phase margin of the integrator OTA | ≥ 60° | 74.6° | ff | 14.6° | schematic | stability |
-| Phase error at 1.0 GHz, 16 mismatch seeds at tt (project row) | ≤ 2.0° | 0.28° | tt, sample 1 | 1.72° | extracted core | core_1g |
+| Detector sign at 0.2 dB, 30 seeds, 1.62 V, -40 C and 125 C | all right | 60 of 60, least margin 6.27 mV | ss, 125 C (sample 27) | | schematic detector | detector |
+| Detector sign, 30 seeds, ff, 1.62 V, 125 C (project row) | all right | 30 of 30, least margin 9.53 mV | ff (sample 22) | | schematic detector | detector |
+| Detector sign with seeded noise, from power-up, I first, 30 seeds, 1.62 V, -40 C and 125 C (project row) | all right | 60 of 60, least margin 3.80 mV | ss, -40 C (sample 6) | | schematic detector | detector_noisy |
+| Phase margin of the integrator OTA | ≥ 60° | 74.1° | ff | 14.1° | schematic | stability |
+| Phase error at 1.0 GHz, 16 mismatch seeds at tt (project row) | ≤ 2.0° | 0.227° | tt, sample 16 | 1.773° | extracted core | core_1g |
 | Search rounding with an ideal detector, 409 cases (project row) | ≤ 0.5 LSB | 0.4994 LSB | tt | 0.0006 LSB | logic | rounding |
-| Image rejection at 868 MHz (stretch) | ≥ 40 dB | 46.3 dB | tt | 6.3 dB | extracted core | loop_868 |
+| Image rejection at 868 MHz (stretch) | ≥ 40 dB | 46.1 dB | tt | 6.1 dB | extracted core and bias | loop_868 |
 | Model against the extracted core, Q over I at 64 codes, 868 MHz | ≤ 0.15 dB | 0.112 dB | tt, code 15 | 0.038 dB | model and extracted core | model |
-| Amplitude mismatch after trim within 0.5 dB, 200 model draws at 1.62 V, 0.40 to 1.00 GHz (stretch) | ≥ 99 % | 100 % (worst draw 0.086 dB) | ss | 1 % | model | yield |
+| Amplitude mismatch after trim within 0.5 dB, 200 model draws at 1.62 V, 0.40 to 1.00 GHz (stretch) | ≥ 99 % | 100 % (worst draw 0.081 dB) | ss | | model | yield |
 | Sequencer closed around the model, 45 cases over the band, three corners and mismatch draws | 0 failures | 0 | | | RTL and model | logic |
 | Unknown outputs after reset, Icarus | 0 | 0 of 3223 samples | | | RTL | logic |
 | Router violations of the sequencer, stock OpenROAD flow, sky130hd | 0 | 0 | | | routed layout | flow |
 | Setup and hold slack, 5 % derate | ≥ 0 ns | 12.051 and 0.879 ns slow, 14.004 and 0.190 ns fast | hold at fast | 0.190 ns | routed layout | flow |
+| ibs against the 10 µA reference (project row, signoff/bias.toml) | 0.85 to 1.15 | 0.918 and 1.088 | ss and ff | 0.068 and 0.062 | extracted bias cell | bias_currents |
 
-The drawn core alone, in `signoff run signoff/iq_core.toml`, ends SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's full rules, LVS matched (256 devices, 18 ports), 3837 fF of extracted wiring, and a phase error at 1.0 GHz of 0.12° (tt), 0.43° (ss) and 0.25° (ff) against 2.0°.
+The drawn core alone, in `signoff run signoff/iq_core.toml`, ends SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's full rules, LVS matched for the core (256 devices, 18 ports) and the bias cell that the bench holds, and a phase error at 1.0 GHz of 0.12° (tt), 0.43° (ss) and 0.25° (ff) against 2.0°. The bias cell alone, in `signoff run signoff/bias.toml`, ends SIGNOFF PASS with DRC, LVS (29 devices, 12 ports), 933 fF of extracted wiring and its row.
 
-In the recorded runs of `make loop-codes` (note "Final code against the best code by AC"), the loop ends on the best code of an AC sweep of all 64 codes at both frequencies and all three corners, on the extracted core. `make crossings` (note "Crossings of the ranges") runs each block's shortest bench at three crossings of the transistor and passive corners at 1.62 V, with every figure inside its limit, and `make loop-seeds` (note "Calibration at 868 MHz over mismatch seeds") gives 44.5 to 48.4 dB at 868 MHz and tt over five mismatch seeds, all on code 32.
+The detector's decision noise, estimated from .noise with the squarer at its signal current (`make noise`, note "Decision noise of the detector"), is 2.63 mV rms at tt, 2.25 mV at ss, -40 C, 2.71 mV at ss, 125 C and 3.14 mV at ff, against 5.22, 9.55, 4.08 and 6.91 mV for the first detector without signal. The budget of 2.5 mV is met at ss, -40 C only, and the rest stands in signoff/pending. `make model-band` replays the model's search 2000 times a frequency with this noise, and with it scaled to stand for the least-margin seed of the sign rows, at tt, ss and ff: every search stays at or above 28 dB, the least being 32.3 dB (note "The model across the band").
+
+In the recorded runs of `make loop-codes` (note "Final code against the best code by AC"), the loop ends on the best code of an AC sweep of all 64 codes at both frequencies and all three corners, on the extracted core. These runs, `make crossings` (note "Crossings of the ranges") and `make loop-seeds` (note "Calibration at 868 MHz over mismatch seeds") were made on the first stage's detector and bias cell and have not been run again.
+
+The layout pictures are drawn by `make layout-plot` from build/layout. The calibration plot below was drawn by `make plots LOOP_RECORD=...` from the loop_868 record at tt of the sign-off run of the first stage's detector (extracted core): the search tries 32, 48, 40, 36, 34 and 33, and ends on 32 with 46.3 dB. The loop of the sign-off run above ends on the same code with 46.1 dB.
 
 ![Layout of iq_core](doc/iq_core_layout.png)
 
-The layout picture is drawn by `make layout-plot` from build/layout/iq_core.gds. The calibration plot below was drawn by `make plots LOOP_RECORD=...` from the loop_868 record at tt of the same sign-off run (extracted core): the search tries 32, 48, 40, 36, 34 and 33, and ends on 32 with 46.3 dB.
+![Layout of the detector](doc/detector_layout.png)
+
+![Layout of the bias cell](doc/bias_layout.png)
 
 ![Calibration at 868 MHz and tt](doc/loop_868_tt.png)
 
@@ -76,7 +84,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the sequencer library, the layout of every drawn block (build/layout/*.gds) and the Verilog-A model (build/model/mullion_iq.osdi) |
-| `make calibrate` | runs one calibration at tt and 868 MHz and prints its results |
+| `make calibrate` | runs one calibration at tt and 868 MHz (loop_868, extracted core) and prints its results. It prints nothing until it ends, which took about 20 minutes alone (note "Final code against the best code by AC") and 31 minutes in the sign-off run of the results above, on 8 busy cores |
 | `make test` | builds everything, runs the Python tests, then `signoff run` on signoff/iq_core.toml and signoff/mullion_iq.toml |
 | `make layout-plot` | draws doc/CELL_layout.png of every drawn block from its layout |
 | `make plots` | draws doc/loop_868_tt.png from the record of `make calibrate`, or from the record that LOOP_RECORD names |
@@ -87,7 +95,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make model-band`, `make datasheet-plots`, `make noise`, `make power` | recorded runs of the datasheet: the model across the band at tt, ss and ff, the AC band records of the extracted core and the datasheet's plots, the detector's decision noise estimate from .noise at tt, ss at -40 C and 125 C, and ff, and the power by block at tt, ss and ff |
 | `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 
-CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the two sign-off runs go side by side. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 2012 s (33 min 32 s, as it printed) on 2026-12-21 at the commit of the results above. The spec check of mullion_iq took 1899 s of it and its planted faults 82 s, and the sign-off of iq_core ran beside it (its spec check 367 s). The longest single runs are the loops, which ended 17 minutes after the start of the spec check, and the 90 detector runs of about 50 s each fill the cores beside them. The model, yield, logic and flow benches added to this run take about 1, 1.5, 1 and 2 minutes alone. A second clean-clone run, at commit "Datasheet and README cite the clean-clone sign-off run; the model's draw deck prints a one-point AC group whole", took 1798 s (29 min 58 s) and gave every figure the same, mismatch samples included. Before those benches were added, two clean-clone runs took 1753 s and 1979 s.
+CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the drawn blocks' sign-off runs go beside the whole IP's. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 4934 s (82 min 14 s, as it printed) on 2026-12-21 at the commit of the results above, against the 35 minutes aimed at (signoff/pending). The spec check of mullion_iq took 4711 s of it. The 90 detector runs and the 60 runs of detector_noisy take 2 to 3 minutes each on the busy cores, loop_868 about 31 minutes and each core_1g run about 6 minutes. core_1g records 25 periods from 45 ns instead of 31 from 100 ns, and the detector benches run with KLU, both with the same figures to the printed digits. A first clean-clone run, one commit earlier, was stopped after about 55 minutes once its fast, hot, low-supply sign row had failed (design review row 23).
 
 ## Files
 

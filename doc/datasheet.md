@@ -32,32 +32,35 @@ The detector sends I alone or Q alone into one squarer, alternately through each
 
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 125 C, res and cap low). Min and Max are taken over the corners that the row names, and Typ is tt. The worst figure of each row is the one that comes closest to its limit.
 
-The sign-off figures come from `signoff run signoff/mullion_iq.toml` and `signoff run signoff/iq_core.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Datasheet with the model across the band, the model's search with decision noise, design review row 15, README results of the model, logic and flow"), the run of the project's results table. Both ended SIGNOFF PASS. The figures of each corner were read from that run's table of values and logs. The band figures come from `make datasheet-plots` (AC of the extracted core, with the trim code that the search gives for an ideal detector) and from `make model-band` (AC of the model, with the code that the search gives on the model detector).
+The sign-off figures come from `signoff run signoff/mullion_iq.toml`, `signoff run signoff/iq_core.toml` and `signoff run signoff/bias.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Memory sink back at 10/1, ..."), the run of the project's results table. All three ended SIGNOFF PASS, every planted fault was caught, and signoff/pending holds the open items as parts not yet built. The figures of each corner were read from that run's table of values and logs. The band figures come from `make datasheet-plots` (AC of the extracted core, with the trim code that the search gives for an ideal detector) and from `make model-band` (AC of the model, with the code that the search gives on the model detector). The band records and the model's parameter files were made on the first stage's detector and bias cell and have not been run again.
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Image rejection after calibration | 433 MHz, every corner | ≥ 28 dB | 35.8 dB | 36.9 dB | 38.4 dB | ff | extracted core | sign-off loop_433 |
-| Image rejection after calibration | 868 MHz, every corner | ≥ 28 dB | 43.5 dB | 46.3 dB | 50.4 dB | ff | extracted core | sign-off loop_868 |
-| Image rejection after calibration (stretch) | 868 MHz, tt | ≥ 40 dB | | 46.3 dB | | tt | extracted core | sign-off loop_868 |
+| Image rejection after calibration | 433 MHz, every corner | ≥ 28 dB | 35.8 dB | 36.9 dB | 38.4 dB | ff | extracted core and bias | sign-off loop_433 |
+| Image rejection after calibration | 868 MHz, every corner | ≥ 28 dB | 43.5 dB | 46.1 dB | 50.6 dB | ff | extracted core and bias | sign-off loop_868 |
+| Image rejection after calibration (stretch) | 868 MHz, tt | ≥ 40 dB | | 46.1 dB | | tt | extracted core and bias | sign-off loop_868 |
 | Image rejection after trim, by AC | 0.40 to 1.00 GHz, every corner | | 33.9 dB | 34.7 dB (least at tt) | | ff, 0.40 GHz | extracted core | datasheet-plots |
 | Amplitude mismatch after trim, by AC | 0.40 to 1.00 GHz, every corner | | | 0.162 dB (largest at tt) | 0.185 dB | ff, 0.40 GHz | extracted core | datasheet-plots |
-| Calibration done, code steady | 433 MHz, every corner | ≤ 3 µs | 1.86 µs | 1.86 µs | 1.86 µs | every corner | extracted core | sign-off loop_433 |
-| Quadrature phase error | 1.0 GHz, every corner | ≤ 2.0° | 0.12° | 0.12° | 0.43° (0.25° at ff) | ss | extracted core | sign-off core_1g |
-| Quadrature phase error | 1.0 GHz, ss, 1.62 V, 125 C | ≤ 2.0° | | | 1.04° | ss, 125 C | extracted core | sign-off core_1g (swing run) |
-| Quadrature phase error, 16 mismatch seeds | 1.0 GHz, tt | ≤ 2.0° | | | 0.28° | sample 1 | extracted core | sign-off core_1g |
+| Calibration done, code steady | 433 MHz, every corner | ≤ 3 µs | 1.86 µs | 1.86 µs | 1.86 µs | every corner | extracted core and bias | sign-off loop_433 |
+| Quadrature phase error | 1.0 GHz, every corner | ≤ 2.0° | 0.12° | 0.12° | 0.43° (0.25° at ff) | ss | extracted core and bias | sign-off core_1g |
+| Quadrature phase error | 1.0 GHz, ss, 1.62 V, 125 C | ≤ 2.0° | | | 1.04° | ss, 125 C | extracted core and bias | sign-off core_1g (swing run) |
+| Quadrature phase error, 16 mismatch seeds | 1.0 GHz, tt | ≤ 2.0° | | | 0.227° | tt, sample 16 | extracted core and bias | sign-off core_1g |
 | Quadrature phase error at the trimmed code, by AC | 0.40 to 1.00 GHz, every corner | | | 2.08° (largest at tt) | 2.08° | tt, 0.40 GHz | extracted core | datasheet-plots |
-| Output swing, peak differential per channel | 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | not run | 305.0 mV (125 C) | ss, -40 C | extracted core | sign-off core_1g |
-| Power, calibration running | 868 MHz, tt | ≤ 12 mW | 4.68 mW (ss) | 5.49 mW | 6.33 mW (ff) | tt (row) | extracted core | sign-off loop_868 |
-| Detector sign at 0.2 dB, 30 seeds | 868 MHz, ss, 1.62 V, -40 C and 125 C | all right | least margin 6.8 mV | 20.8 mV (tt, no mismatch) | 60 of 60 | ss, -40 C, sample 24 | schematic | sign-off detector; noise (tt) |
-| Detector sign at 0.2 dB, 30 seeds | 868 MHz, ff, 1.62 V, 125 C | all right | least margin 10.7 mV | | 30 of 30 | sample 5 | schematic | sign-off detector |
-| Detector decision noise, estimate | 868 MHz, no LO, by .noise | | 5.22 mV rms (tt) | 5.22 mV rms | 9.55 mV rms | ss, -40 C | schematic | noise |
-| Phase margin of the integrator OTA | every corner | ≥ 60° | 74.6° | 103.4° | 81.1° (ss) | ff | schematic | sign-off stability |
+| Output swing, peak differential per channel | 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | | 305.1 mV (125 C) | ss, -40 C | extracted core and bias | sign-off core_1g |
+| Output swing, peak differential per channel | 1.0 GHz, at each corner's own supply and temperature | | 293.3 mV (tt) | 293.3 mV | 302.6 mV (ss) | tt | extracted core and bias | sign-off core_1g (295.1 mV at ff) |
+| Power, calibration running | 868 MHz, tt | ≤ 12 mW | 4.77 mW (ss) | 5.64 mW | 6.58 mW (ff) | tt (row) | extracted core and bias | sign-off loop_868 |
+| Detector sign at 0.2 dB, 30 seeds | 868 MHz, ss, 1.62 V, -40 C and 125 C | all right | least margin 6.27 mV | 19.8 mV (tt, no mismatch) | 60 of 60 | ss, 125 C (sample 27) | schematic detector | sign-off detector |
+| Detector sign at 0.2 dB, 30 seeds | 868 MHz, ff, 1.62 V, 125 C | all right | least margin 9.53 mV | 13.1 mV (no mismatch) | 30 of 30 | ff (sample 22) | schematic detector | sign-off detector |
+| Detector sign with seeded noise, from power-up, 30 seeds | 868 MHz, ss, 1.62 V, -40 C and 125 C | all right | least margin 3.80 mV | | 60 of 60 | ss, -40 C (sample 6) | schematic detector | sign-off detector_noisy |
+| Detector decision noise, estimate | 868 MHz, one pair on, by .noise | ≤ 2.5 mV rms (budget) | 2.25 mV rms (ss, -40 C) | 2.63 mV rms | 3.14 mV rms | ff | schematic detector | noise |
+| Phase margin of the integrator OTA | every corner | ≥ 60° | 74.1° | 103.4° | 81.1° (ss) | ff | schematic | sign-off stability |
 | Search rounding, ideal detector, 409 cases | logic | ≤ 0.5 LSB | | | 0.4994 LSB | tt | logic | sign-off rounding |
-| Model against the extracted core, Q over I at 64 codes | 868 MHz, tt, by AC | ≤ 0.15 dB | | 0.112 dB | | code 15 | model and extracted core | sign-off model |
-| Amplitude mismatch after trim, 200 model draws (stretch) | 1.62 V, ss, 0.40 to 1.00 GHz | ≥ 99 % within 0.5 dB | 100 % | | | draw 140 at 400 MHz, 0.086 dB | model | sign-off yield |
+| Model against the extracted core, Q over I at 64 codes | 868 MHz, tt, by AC | ≤ 0.15 dB | | 0.112 dB | | tt, code 15 | model and extracted core | sign-off model |
+| Amplitude mismatch after trim, 200 model draws (stretch) | 1.62 V, ss, 0.40 to 1.00 GHz | ≥ 99 % within 0.5 dB | 100 % (worst draw 0.081 dB) | | | | model | sign-off yield |
 | Image rejection after trim, model by AC | 0.40 to 1.00 GHz, every corner | | 34.0 dB | 36.3 dB (least at tt) | | ff, 0.40 GHz | model | model-band |
+| ibs against the 10 µA reference | every corner | 0.85 to 1.15 | 0.918 (ss) | 1.004 | 1.088 (ff) | ff | extracted bias cell | sign-off bias_currents |
 
-The output swing row is set at 1.62 V on slow silicon, cold and hot, and no run gives the swing at 1.0 GHz at tt or ff.
+The output swing row is set at 1.62 V on slow silicon, cold and hot. The runs at each corner's own supply and temperature come from the same core_1g runs.
 
 The model row is judged at tt. The same bench at ss and ff, in the runs of `make model-params` that wrote the committed parameter files, gave 0.097 dB (code 31) and 0.148 dB (code 15). The yield row's draws move the model's resistor units, switches, base legs, bias resistors and capacitors with spreads taken from 16 seeded runs of the network's parts. The kit's mismatch of the MIM capacitors is only about 0.03 %, so the draws move the balance by well under one step and the worst figure is set by the rounding at ss (note "Amplitude mismatch after trim over model draws").
 
@@ -84,20 +87,20 @@ The plot is loop_868 at tt from the clean-clone sign-off run (extracted core). T
 
 ## Power by block
 
-`make power` runs the IP at tt and 868 MHz with one supply for each block, over the first two decisions of a calibration (note "Power by block").
+`make power` runs the IP at 868 MHz with one supply for each block, over the first two decisions of a calibration, at each corner (note "Power by block"). These runs were made on the design of commit "Bias dump switch and integrator bias through power-down, ..."; the later change of the memory sink's size moves no supply current.
 
-| Block | Netlist | Current (µA) | Power (mW) |
-|---|---|---|---|
-| I and Q followers (iq_core) | extracted | 2262 | 4.072 |
-| Integrator | schematic | 341 | 0.614 |
-| Combiner | schematic | 210 | 0.379 |
-| Squarer | schematic | 146 | 0.262 |
-| Bias cell | schematic | 86 | 0.156 |
-| Sequencer output buffers | hd cells | 1.8 | 0.003 |
-| Comparator | schematic | 0.6 | 0.001 |
-| Sum | | 3049 | 5.487 |
+| Block | Netlist | tt (mW) | ss, 1.62 V, -40 C (mW) | ff, 1.98 V, 125 C (mW) |
+|---|---|---|---|---|
+| I and Q followers (iq_core) | extracted | 4.106 | 3.649 | 4.566 |
+| Integrator | schematic | 0.600 | 0.461 | 0.746 |
+| Combiner | schematic | 0.486 | 0.324 | 0.677 |
+| Squarer | schematic | 0.270 | 0.190 | 0.358 |
+| Bias cell | extracted | 0.173 | 0.141 | 0.208 |
+| Sequencer output buffers | hd cells | 0.003 | 0.003 | 0.006 |
+| Comparator | schematic | 0.001 | 0.001 | 0.003 |
+| Sum | | 5.639 | 4.768 | 6.562 |
 
-The sum matches the 5.49 mW of loop_868 at tt. The sequencer's logic acts through d_cosim and is not counted.
+The sequencer's logic acts through d_cosim and is not counted. After done the combiner's tails and the squarer's output are off, while the integrator, the detector's bias lines and the squarer's bias diodes stay on, so that the next calibration needs no settling of them. No bench measures that state. From the figures above, it draws roughly the integrator's 0.6 mW and about 0.2 mW more than the first design's power-down at tt (an estimate, not a run).
 
 ## Detector decision noise
 
@@ -105,12 +108,12 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
 
 | Condition | Rms noise, one pair on (mV) | Both pairs on (mV) | No signal (mV) | Squarer's share (mV) | Bias cell's share (mV) |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.15 | 2.36 | 1.75 | 1.86 | 0.38 |
-| ss, 1.62 V, -40 C | 1.82 | 1.97 | 1.69 | 1.46 | 0.04 |
-| ss, 1.62 V, 125 C | 2.28 | 2.45 | 1.89 | 1.90 | 0.37 |
-| ff, 1.98 V, 125 C | 2.66 | 2.67 | 2.58 | 2.25 | 0.90 |
+| tt, 1.8 V, 27 C | 2.63 | 2.86 | 2.22 | 2.40 | 0.38 |
+| ss, 1.62 V, -40 C | 2.25 | 2.42 | 2.00 | 1.96 | 0.04 |
+| ss, 1.62 V, 125 C | 2.71 | 2.91 | 2.31 | 2.39 | 0.37 |
+| ff, 1.98 V, 125 C | 3.14 | 3.17 | 3.05 | 2.81 | 0.90 |
 
-The budget is 2.5 mV at every corner, with the squarer's share within 2.3 mV at ss, -40 C and the bias cell's within 0.8 mV. ff misses both by about 0.1 mV and stands in signoff/pending. The first detector gave 5.22 mV at tt and 9.55 mV at ss, -40 C, most of it from the bias cell. At tt the noise is 0.02 dB rms of balance error at 868 MHz. The project row detector_sign_noisy runs the sign test as a transient with seeded noise of the estimated size, from power-up, over 30 seeds at ss, 1.62 V, -40 C and 125 C (electrical characteristics). The estimate leaves out the slot switching, the followers' noise near fLO and supply and reference noise.
+The budget is 2.5 mV at every corner, with the squarer's share within 2.3 mV at ss, -40 C and the bias cell's within 0.8 mV. ss at -40 C meets it, and tt, ss at 125 C and ff miss it by 0.1 to 0.6 mV (signoff/pending). The first detector gave 5.22 mV at tt and 9.55 mV at ss, -40 C without signal, most of it from the bias cell. At tt the noise is 0.03 dB rms of balance error at 868 MHz. The project row detector_sign_noisy runs the sign test as a transient with seeded noise of the estimated size, from power-up, over 30 seeds at ss, 1.62 V, -40 C and 125 C (electrical characteristics). The estimate leaves out the slot switching, the followers' noise near fLO and supply and reference noise. `make model-band` replays the model's search 2000 times at each frequency with this noise on every decision, and once more with the noise scaled to stand for the least-margin seed of the sign rows (note "The model across the band"): every search at tt, ss and ff stays at or above 28 dB, the least being 32.3 dB (ff, 425 MHz, least seed).
 
 ## Across the band
 
@@ -201,4 +204,5 @@ The core and the bias cell are simulated from their extraction in every bench th
 
 - LVS of the sequencer's routed layout.
 - The transistor calibration loop with noise (ngspice's devices are silent in a transient), and the detector noise with the LO running.
-- Power at ss and ff by block, and the output swing at tt and ff.
+- The detector's rows on its extracted layout, the IP started from vdd = 0, and power after done (signoff/pending).
+- `make loop-codes`, `make crossings`, `make loop-seeds`, `make model-params` and `make datasheet-plots` on the second stage's detector and bias cell.

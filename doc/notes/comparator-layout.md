@@ -107,7 +107,6 @@ The fourth decision, at equal inputs and a residual of about 0.2 mV, comes out t
 
 ## Open points
 
-- The Makefile has no rule for the comparator, so build/layout/comparator.gds is made by the Magic command above.
 - signoff/mullion_iq.toml does not yet give the comparator its layout key, so the project's benches still simulate the schematic comparator, and there is no analog configuration for the cell alone.
 - The ss and ff corners and the mismatch samples of detector_sign_fast_hot were not run on the extracted cell.
 - The offset at equal inputs should be measured (detector_threshold includes no comparator) once the integrator is drawn, since its sample capacitor will then carry the same extracted fringe as CH.

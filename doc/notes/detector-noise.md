@@ -12,7 +12,7 @@ Every line that biases a current source in the signal path is now filtered, and 
 - **ibc at 80 uA.** The combiner's tail diode MT1 is eight units at 80 uA and mirrors 1.25 times into the 100 uA tails, where a 10 uA diode mirrored 10 times. The noise of the ibc mirror and of MT1 reaches the tails four times weaker.
 - **Power-down.** ibc passes a drain switch (M10) and, in power-down, a second switch (M17) takes its current to vdd, so M12 never leaves saturation and no channel charge kicks the filtered line when pd falls. ibs and ibi run through power-down. The squarer's output mirror is opened by MPD, a PMOS in its common source, whose noise is common to MP4 and MP5.
 - **vbmux** has 7 pF. Its noise reaches the pairs' gates in common, and with signal on the pairs it becomes gain noise.
-- **Squarer.** RF1 and CF1 filter the ibs line into MP2, MP3 and MP11, and RF2 and CF2 the nb line into the sinks MN2 and MN3. The bias stack (net2) and the cascode gate vcn have 7 pF each. The sinks and their diode are 2 µm long and the memory sink MN6 is 4/4. The output mirror stays at L = 0.5 µm, because L = 1 µm pulled net1 down by 106 mV at ss, -40 C and cost the core its headroom (design review row 19).
+- **Squarer.** RF1 and CF1 filter the ibs line into MP2, MP3 and MP11, and RF2 and CF2 the nb line into the sinks MN2 and MN3. The bias stack (net2) and the cascode gate vcn have 7 pF each. The sinks and their diode are 2 µm long. The memory sink MN6 stays at 10/1 and the output mirror at L = 0.5 µm. A 4/4 memory sink halved its noise, but at ff, 1.62 V, 125 C its gate could not store the core's current below vdd, and the sign row there failed in 29 of 30 seeds (design review row 23). L = 1 µm on the output mirror pulled net1 down by 106 mV at ss, -40 C and cost the core its headroom (design review row 19).
 
 The design review (rows 16 to 22) holds the faults found in the changed design and their fixes.
 
@@ -29,22 +29,22 @@ The squarer runs at its signal current. The taps are AC-coupled, so noiseless be
 
 ## Results
 
-`make noise` ran the four conditions, each with `signoff sim benches/records.toml detector_noise` into build/datasheet/noise (schematic detector, extracted bias cell). Rms at the comparator input, mV:
+The four commands of `make noise` were run on the built design (commit "Memory sink back at 10/1, ...") into build/datasheet, each `signoff sim benches/records.toml detector_noise` at its condition (schematic detector, extracted bias cell). Rms at the comparator input, mV:
 
 | Condition | One pair on (total) | Squarer | Combiner | Bias cell | OTA | Comparator | Both pairs on | No signal | Squared current, one / both (µA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.15 | 1.86 | 0.76 | 0.38 | 0.55 | 0.32 | 2.36 | 1.75 | 11.7 / 20.0 |
-| ss, 1.62 V, -40 C | 1.82 | 1.46 | 0.55 | 0.04 | 0.91 | 0.24 | 1.97 | 1.69 | 10.0 / 16.3 |
-| ss, 1.62 V, 125 C | 2.28 | 1.90 | 0.85 | 0.37 | 0.76 | 0.37 | 2.45 | 1.89 | 12.7 / 19.8 |
-| ff, 1.98 V, 125 C | 2.66 | 2.25 | 0.81 | 0.90 | 0.57 | 0.44 | 2.67 | 2.58 | 12.8 / 18.5 |
+| tt, 1.8 V, 27 C | 2.63 | 2.40 | 0.76 | 0.38 | 0.55 | 0.32 | 2.86 | 2.22 | 10.8 / 19.2 |
+| ss, 1.62 V, -40 C | 2.25 | 1.96 | 0.56 | 0.04 | 0.91 | 0.24 | 2.42 | 2.00 | 9.7 / 16.0 |
+| ss, 1.62 V, 125 C | 2.71 | 2.39 | 0.86 | 0.37 | 0.76 | 0.37 | 2.91 | 2.31 | 9.0 / 16.1 |
+| ff, 1.98 V, 125 C | 3.14 | 2.81 | 0.81 | 0.90 | 0.57 | 0.44 | 3.17 | 3.05 | 6.7 / 12.5 |
 
 The block shares split the integrator input current's term by each block's share of its density at 5 MHz. The held charge adds 0.08 to 0.10 mV everywhere.
 
-- The total meets 2.5 mV at tt and at ss, -40 C and 125 C, with one pair on and with both. At ff it is 2.66 mV, and the bias cell's share there is 0.90 mV against its 0.8 mV. Both stand in signoff/pending.
-- The squarer's share at ss, -40 C is 1.46 mV, inside its 2.3 mV. Its core devices (MC1 to MC6), the sinks and the output mirror carry most of it, each a few pA/√Hz at 5 MHz, with no single device dominating.
-- The squared current is 10 to 13 µA with one pair on. The plan's 17 µA at tt was an estimate, and the squarer note gave 4 to 7 µA from a transient with the output held at vdd/2, so the DC level of this bench lies at the top of that range.
+- The total meets 2.5 mV at ss, -40 C only. At tt, at ss, 125 C and at ff it is 2.63, 2.71 and 3.14 mV, and the bias cell's share at ff is 0.90 mV against its 0.8 mV. These stand in signoff/pending.
+- The squarer's share at ss, -40 C is 1.96 mV, inside its 2.3 mV. Its memory sink MN6 (10/1), its core devices (MC1 to MC6), the sinks and the output mirror carry most of it.
+- The squared current is 7 to 11 µA with one pair on. The plan's 17 µA at tt was an estimate, and the squarer note gave 4 to 7 µA from a transient with the output held at vdd/2, so the DC level of this bench lies at the top of that range.
 
-Against 0.2 dB of signal, 2.15 mV at tt is 0.02 dB rms of balance error at 868 MHz (19.8 mV of signal at tt without mismatch, detector bench), and 1.82 mV at ss, -40 C against the least margin of the sign-off seeds there gives a signal to noise ratio of about 3.5.
+Against 0.2 dB of signal, 2.63 mV at tt is 0.03 dB rms of balance error at 868 MHz (19.8 mV of signal at tt without mismatch, `signoff sim signoff/mullion_iq.toml detector --corner tt --samples 0`).
 
 ## Attempts
 
@@ -57,15 +57,16 @@ The budget was taken in three steps. Each was run on scratch copies of the .nois
 | 2 | squarer: filtered mirror and sink lines, sinks and memory sink longer, output mirror at L = 1 µm, ibc at 40 uA mirrored 2.5 times | 2.45 | 1.94 | 2.39 | 3.26 |
 | 3 | 7 pF on the stack, ibc at 80 uA mirrored 1.25 times | 1.72 | 1.73 | 1.86 | 2.45 |
 | 3, one pair on | 7 pF on vcn and vbmux as well, ±88 mV at the taps | 2.35 | | | 2.47 |
-| Built | output mirror back at L = 0.5 µm, mirrors 8/4, integrator biased through power-down, ±53 mV at the taps (`make noise`) | 2.15 | 1.82 | 2.28 | 2.66 |
+| 3, ±53 mV at the taps | output mirror back at L = 0.5 µm, mirrors 8/4, integrator biased through power-down | 2.15 | 1.82 | 2.28 | 2.66 |
+| Built | memory sink back at 10/1 (`make noise`) | 2.63 | 2.25 | 2.71 | 3.14 |
 
-The third step met 2.5 mV at every corner, with and without signal, with the output mirror at L = 1 µm. That mirror cost 16 % of the detector's signal at ss, -40 C (design review row 19), and the 2/4 mirrors left ibs 11 % low there, so both went back, and ff rose above 2.5 mV again. A longer output mirror needs a lower bias stack first (design review row 20).
+The third step met 2.5 mV at every corner, with and without signal, with the output mirror at L = 1 µm and a 4/4 memory sink. That mirror cost 16 % of the detector's signal at ss, -40 C (design review row 19), the 2/4 mirrors left ibs 11 % low there, and the 4/4 memory sink could not store the core's current at ff, 1.62 V, 125 C (design review row 23), so all three went back. The memory sink alone added about 0.5 mV at tt and ff. A longer output mirror needs a lower bias stack first (design review row 20), and a memory sink between the two sizes (8/2, say) is the next attempt.
 
 ## Transient with noise
 
-benches/detector_noisy.sp runs the sign test with two seeded Gaussian sources, each held for 1 ns, so their density is flat to 500 MHz and within 0.2 % up to 20 MHz, far past the band of the slot window. A current source at the integrator's input has the density that gives 2.11 mV on Cf through the slot pattern (ss, 125 C, the larger of the two temperatures), and a voltage source at the comparator's input 0.94 mV (OTA, comparator and held charge at ss, -40 C). signoff seeds each run, so each mismatch sample has its own noise. The bench prints the rms that it injected and the difference of each decision.
+benches/detector_noisy.sp runs the sign test with two seeded Gaussian sources, each held for 1 ns, so their density is flat to 500 MHz and within 0.2 % up to 20 MHz, far past the band of the slot window. A current source at the integrator's input has the density that gives 2.11 mV on Cf through the slot pattern, and a voltage source at the comparator's input 0.94 mV (OTA, comparator and held charge). These are the larger of ss, -40 C and 125 C in the estimate with the 4/4 memory sink. The built design's estimate has 2.57 mV in the current term at ss, 125 C, 22 % more, and the bench has not been run with sources of that size (signoff/pending). signoff seeds each run, so each mismatch sample has its own noise. The bench prints the rms that it injected and the difference of each decision.
 
-The detector starts in power-down. pd falls 20 ns in, and the first reset slot ends 355 ns later, which is what the sequencer gives after the datasheet's shortest rst_n pulse of 300 ns. The bench decides I stronger first, then Q, then I, the other order from the detector bench, so that the first decision after power-up is tested for both signs between the two benches. The project row detector_sign_noisy holds every decision right over 30 seeds at ss, 1.62 V, -40 C and 125 C. Its results are in the sign-off run of the README.
+The detector starts in power-down. pd falls 20 ns in, and the first reset slot ends 355 ns later, which is what the sequencer gives after the datasheet's shortest rst_n pulse of 300 ns. The bench decides I stronger first, then Q, then I, the other order from the detector bench, so that the first decision after power-up is tested for both signs between the two benches. The project row detector_sign_noisy holds every decision right over 30 seeds at ss, 1.62 V, -40 C and 125 C. In the clean-clone sign-off run of the README all 60 runs decided right, with a least margin of 3.80 mV (ss, -40 C, sample 6) and 4.48 mV at 125 C (sample 6), and the current source injected 0.154 µA rms.
 
 ## What the estimate leaves out
 

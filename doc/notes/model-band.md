@@ -46,13 +46,15 @@ At 868 MHz the model's mismatch less the extracted core's over the 64 codes (cor
 
 ## With decision noise
 
-The transistor loops run without noise, since ngspice's devices are silent in a transient. model/band.py therefore repeats the search 2000 times at each frequency of tt, ss and ff with Gaussian noise added to each decision's integrator difference, with the rms of the estimate from .noise at that corner (note "Decision noise of the detector": 5.22 mV at tt, 9.55 mV at ss, -40 C and 6.91 mV at ff, 125 C), and numpy's generator at seed 1. At ss the search runs once more with the noise scaled by 16.1/6.8, which stands for the mismatch seed with the least margin by treating its loss of signal as more noise. That is pessimistic where the seed's loss is an offset.
+The transistor loops run without noise, since ngspice's devices are silent in a transient. model/band.py therefore repeats the search 2000 times at each frequency of tt, ss and ff with Gaussian noise added to each decision's integrator difference, with the rms of the estimate from .noise at that corner with one pair on (note "Decision noise of the detector": 2.63 mV at tt, 2.25 mV at ss, -40 C and 3.14 mV at ff, 125 C), and numpy's generator at seed 1. Each corner runs once more with the noise scaled to stand for the mismatch seed with the least margin, by treating its loss of signal as more noise: 14.12/6.91 at ss, -40 C and 13.13/9.53 at ff, 1.62 V, 125 C (detector bench without mismatch, and the least seed of the clean-clone sign-off run), and the larger of the two at tt, which has no seeded sign row. That is pessimistic where the seed's loss is an offset.
 
 | Case | Noise (mV rms) | Searches at or above 28 dB, worst frequency | Least image rejection of all searches |
 |---|---|---|---|
-| tt | 5.22 | 100 % | 35.0 dB (450 MHz) |
-| ss | 9.55 | 100 % | 32.8 dB (525 MHz) |
-| ss, least seed | 22.61 | 99.6 % | 27.0 dB (925 MHz) |
-| ff | 6.91 | 100 % | 31.7 dB (750 MHz) |
+| tt | 2.63 | 100 % | 35.5 dB (433 MHz) |
+| tt, least seed | 5.37 | 100 % | 35.0 dB (450 MHz) |
+| ss | 2.25 | 100 % | 37.5 dB (425 MHz) |
+| ss, least seed | 4.60 | 100 % | 35.3 dB (500 MHz) |
+| ff | 3.14 | 100 % | 32.4 dB (400 MHz) |
+| ff, least seed | 4.33 | 100 % | 32.3 dB (425 MHz) |
 
-With the estimated noise every search of the three corners stays at or above 28 dB, where the noiseless search gives 34.0 dB or more. Only the pessimistic least-seed case loses calibrations, 0.4 % of them at 925 MHz. This replays the model's search with noise taken from an estimate. It is not a transient of the transistor loop with noise, which ngspice can't run.
+From `make model-band` (build/datasheet/model_band, model). Every search of every case stays at or above 28 dB, and the noise costs at most 1.7 dB of the noiseless least (34.0 dB at ff). The model's parameter files are those of the first stage's detector, so its detector gain is not refitted to the changed design. This replays the model's search with noise taken from an estimate. It is not a transient of the transistor loop with noise, which ngspice can't run.

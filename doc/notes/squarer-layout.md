@@ -146,5 +146,6 @@ The last group includes the coupling from nbf and nb into the pair drains. We ex
 - The pair drains still carry about 31 fF each. We estimate that the core tracks (four per pair drain, about 20 µm each) and the 50 µm drain straps of the sink row make most of it, but the parts were not measured separately. A shorter sink row (MN2 and MN3 with fewer, wider fingers) and a core array with fewer tracks per net are the next steps, with the margin above as the measure.
 - The detector bench has run on the extracted cell at tt only, and the noise estimate at ss only. The ss and ff rows and the mismatch rows have not been run on it.
 - signoff/mullion_iq.toml does not yet give the squarer its layout key, and there is no configuration of kind analog for the cell in the project.
-- The squarer is not yet in the Makefile's LAYOUT_CELLS, so `make layout` does not build it. `make build/layout/squarer.gds` does, through the pattern rule.
 - The cell is sparse below the left column and beside the small devices of the right column. CF1 and CF2 could sit beside the resistor band.
+
+The memory sink MN6 went back from two 2/4 fingers to five 2/1 fingers (10/1) after the figures above were taken (design review row 23). The script draws it so, and DRC and LVS pass on it (`signoff run` of a scratch configuration of kind analog with the squarer alone, `--only drc,lvs`). The extraction and the bench figures above were not run again.

@@ -18,6 +18,7 @@ FEEDBACK = 1e-12  # Cf
 SAMPLE_TO_STROBE = 225e-9  # from the sample switch opening to the track switch opening
 HELD_CAPACITANCE = 1e-12  # the integrator's sample cap and the comparator's track cap, each
 FINE_STEP = 20e3  # Hz, a 1000th of the slot's 20 MHz
+LEVELS = ("single", "both", "none")  # one pair on (the headline), both pairs on, no signal
 
 
 def _grid(frequency):
@@ -125,22 +126,21 @@ def main(argv=None):
         print("detector_noise_post: SIGNOFF_DIR and SIGNOFF_TEMP must be set", file=sys.stderr)
         return 1
     try:
-        parts, tau = estimate(args.folder, args.temperature, "single")
-        shares = block_shares(Path(args.folder) / "current_sources_single.dat")
-        both, _ = estimate(args.folder, args.temperature, "both")
-        both_shares = block_shares(Path(args.folder) / "current_sources_both.dat")
-        none, _ = estimate(args.folder, args.temperature, "none")
-        none_shares = block_shares(Path(args.folder) / "current_sources_none.dat")
+        levels = {level: (estimate(args.folder, args.temperature, level),
+                          block_shares(Path(args.folder) / f"current_sources_{level}.dat"))
+                  for level in LEVELS}
     except WaveformError as error:
         print(f"detector_noise_post: {error}", file=sys.stderr)
         return 1
+    (parts, tau), shares = levels["single"]
     print(f"comparator_tau_ns = {1e9 * tau:.3f}")
     for name in ("current", "ota", "comparator", "held", "total"):
         print(f"noise_{name}_uv = {1e6 * parts[name]:.2f}")
     for instance, share in list(shares.items())[:4]:
         print(f"current_share_{instance}_pct = {share:.1f}")
         print(f"noise_{instance}_uv = {1e6 * parts['current'] * math.sqrt(share / 100):.2f}")
-    for level, (other, other_shares) in (("both", (both, both_shares)), ("none", (none, none_shares))):
+    for level in LEVELS[1:]:
+        (other, _), other_shares = levels[level]
         print(f"noise_total_{level}_uv = {1e6 * other['total']:.2f}")
         for instance, share in list(other_shares.items())[:4]:
             print(f"noise_{instance}_{level}_uv = {1e6 * other['current'] * math.sqrt(share / 100):.2f}")

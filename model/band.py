@@ -277,9 +277,7 @@ def main(argv=None):
         write_band(out / f"model_band_{case}.dat", figures)
         rc = rc_product(params)
         lines.append(summary(case, figures, rc) + f", RC against tt {rc / tt_rc:.4f}, {vdd} V")
-        for scale in (1, LEAST_SEED.get(case)) if case in NOISE else ():
-            if scale is None:
-                continue
+        for scale in (1, LEAST_SEED[case]) if case in NOISE else ():
             noise = NOISE[case] * scale
             noisy = noisy_search(found, freqs, params["det_gain"], params["det_residual"], noise)
             worst = min(noisy, key=lambda row: row["least_db"])

@@ -46,12 +46,12 @@ The plan was reviewed before any circuit work by reading the specification and t
      - Phase error at hot, low supply. The bootstrapped switch's Ron grows 1.6 to 1.8 times at 125 C and 1.62 V, and the total phase reaches 2.1 to 2.2° at 1 GHz.
      - Blocks phase_error_1g at the crossing
      - vcm is 0.20 V and the switch term is budgeted at 125 C and 1.62 V. An always-on switch in series with each Q capacitor is the first remedy if extraction leaves less margin.
-     - On the extracted core, core_1g gives 0.12° at tt, 0.25° at ff and 0.43° and 1.04° at ss, 1.62 V, -40 C and 125 C (note "Drawn core", ``signoff run signoff/iq_core.toml`` and ``signoff sim signoff/mullion_iq.toml core_1g --corner ss --samples 0``). On the schematic core the crossing ff, 1.62 V, 125 C gave 0.16° (``make crossings``). Against the schematic core (0.03°, 0.26°, 0.13° and 0.33°) the layout adds between about 0 and 0.7°, beside the 0.4° budgeted, and no run needs the always-on Q switch.
+     - On the extracted core, loaded by the mixer gates and the detector after done, core_1g gives 0.20° at tt, 0.12° at ff and 0.74° and 1.44° at ss, 1.62 V, -40 C and 125 C (``signoff sim signoff/mullion_iq.toml core_1g --samples 0`` at each corner). With four equal taps standing in for the combiner (benches/core_1g.sp) the extracted core gives 0.12°, 0.25°, 0.43° and 1.04° (note "Drawn core"), and the schematic core 0.03°, 0.26°, 0.13° and 0.33°, so the layout adds between about 0 and 0.7°, beside the 0.4° budgeted. On the schematic core the crossing ff, 1.62 V, 125 C gave 0.16° (``make crossings``, stand-in load). No run needs the always-on Q switch.
    * - 8
      - Phase terms were not scaled with frequency, so the typical image rejection at 868 MHz was overstated.
      - Minor, the stretch row
      - Every phase term scales with frequency. 40 dB at tt needs 0.7° or less at 868 MHz.
-     - ``signoff sim signoff/mullion_iq.toml core_1g --corner tt --samples 0 --at flo=868e6`` on the schematic core gives best code 31, 0.117° and 45.7 dB at the best code (note "Crossings of the ranges"). On the extracted core, loop_868_ref at tt in ``make loop-codes`` ends on code 32 with a phase error after trim of 0.42° and 46.3 dB, inside the 0.7°.
+     - ``signoff sim signoff/mullion_iq.toml core_1g --corner tt --samples 0 --at flo=868e6`` on the schematic core, with four taps standing in for the combiner, gave best code 31, 0.117° and 45.7 dB at the best code (note "Crossings of the ranges"). On the extracted core, loop_868_ref at tt in ``make loop-codes`` ends on code 32 with a phase error after trim of 0.42° and 46.3 dB, inside the 0.7°.
    * - 9
      - The half-LSB leg was on during the trials and off after them, so each trial tested code + 0.5 and the final code was 0.5 to 1.5 LSB low. With balance at x = 3.4 the search ended on code 2, 0.78 dB off, which alone limits image rejection to 27 dB.
      - Blocks image rejection wherever balance falls in the upper part of a step
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The benches of the rows held to the extracted core (image rejection, phase error at 1 GHz, swing) ran the schematic core. With 1.0° from layout in place of the budgeted 0.4°, the schematic would pass phase_error_1g at 1.6° while the extracted core misses at 2.6°.
      - Passes rows wrongly
      - loop_433, loop_868 and core_1g must run the extracted iq_core netlist. Until the core is drawn, those four rows stay open in the pending list (extracted_rows) whatever their schematic figure (note "Benches of the extracted-core rows").
-     - iq_core is a listed cell with its layout in signoff/mullion_iq.toml, so loop_433, loop_868 and core_1g run the extracted core (capacitance only), and signoff/iq_core.toml signs the drawn core alone with DRC, LVS, extraction and the phase row (note "Drawn core"). On the extracted core, in the sign-off run of ``.ci/run`` on a clean clone on 2026-12-21, core_1g gives at most 1.04° (ss, 1.62 V, 125 C) and at least 302.6 mV of swing, loop_433 at least 35.8 dB (ff) and loop_868 at least 43.5 dB (ff).
+     - iq_core is a listed cell with its layout in signoff/mullion_iq.toml, so loop_433, loop_868 and core_1g run the extracted core (capacitance only), and signoff/iq_core.toml signs the drawn core alone with DRC, LVS, extraction and the phase row (note "Drawn core"). On the extracted core, in the sign-off run of ``.ci/run`` on a clean clone on 2026-12-21, loop_433 gives at least 35.8 dB (ff) and loop_868 at least 43.5 dB (ff). core_1g, loaded by the detector after done, gives at most 1.44° (ss, 1.62 V, 125 C) and at least 301.8 mV of swing (row 24).
    * - 11
      - With the current memory and Cf of 1 pF, a trial far from balance moves the integrator by about 0.8 V in the two Q slots. At ff the OTA reached its rail, the summing node left virtual ground, and the Cf reversal turned that error into the wrong sign. The loop at 433 MHz and ff kept every trial bit and ended on code 63 with 4.1 dB of image rejection.
      - Blocks image_rejection_433 at ff
@@ -127,4 +127,8 @@ The plan was reviewed before any circuit work by reading the specification and t
      - Blocks detector_sign_fast_hot
      - The memory sink is back at 10/1, which costs the noise about 0.5 mV at tt and ff (signoff/pending).
      - detector_sign_fast_hot in ``signoff run signoff/mullion_iq.toml``. With 10/1 the first four seeds at ff, 1.62 V gave margins of 20.1 to 24.0 mV at -40 C and 10.2 mV at 125 C (``signoff sim signoff/mullion_iq.toml detector --corner ff --at vdd=1.62 --samples 4``).
-
+   * - 24
+     - core_1g stood four equal taps in for the combiner. After done pair B hangs on the I taps, and Q leads by 0.3 to 0.4° more at 1.0 GHz.
+     - Minor
+     - core_1g loads the core with the detector after done.
+     - core_1g, signoff/mullion_iq.toml

@@ -17,7 +17,7 @@ The [datasheet](doc/datasheet.md) gives the ports, the electrical characteristic
 
 ## Results
 
-The rows below were judged by `signoff run signoff/mullion_iq.toml`, `signoff run signoff/iq_core.toml` and `signoff run signoff/bias.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Memory sink back at 10/1, since a 4/4 gate could not store the core's current below 1.62 V at ff, 125 C; ..."). All three ended SIGNOFF PASS, every planted fault was caught, and signoff/pending holds the open items as parts not yet built. The core (iq_core) and the bias cell are drawn in Magic and extracted with capacitance only, and every bench that holds them simulates the extracted netlist. The detector's four cells are drawn too, and so is the detector assembled from them, but its rows still run its schematic with wire estimates, because the drawn detector misses the sign at tt (signoff/pending). The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers. The detector margins (the lesser integrator difference of a seed in the right direction) were read from the runs' logs of the same sign-off run.
+The rows below were judged by `signoff run signoff/mullion_iq.toml`, `signoff run signoff/iq_core.toml` and `signoff run signoff/bias.toml`, the whole runs at every corner, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Memory sink back at 10/1, since a 4/4 gate could not store the core's current below 1.62 V at ff, 125 C; ..."). All three ended SIGNOFF PASS, every planted fault was caught, and signoff/pending holds the open items as parts not yet built. The core (iq_core) and the bias cell are drawn in Magic and extracted with capacitance only, and every bench that holds them simulates the extracted netlist. The detector's four cells are drawn too, and so is the detector assembled from them, but its rows still run its schematic with wire estimates, because the drawn detector misses the sign at tt (signoff/pending). The sequencer acts in the transistor runs as compiled RTL through d_cosim, and its outputs reach the analog blocks through transistor-level sky130_fd_sc_hd buffers. The detector margins (the lesser integrator difference of a seed in the right direction) were read from the runs' logs of the same sign-off run. The rows of phase error and swing at 1.0 GHz come from core_1g as it now stands in signoff/mullion_iq.toml, which loads the core's outputs with the mixer gates, the top level's wire estimates and the schematic detector, its controls held at their levels after done: `signoff sim signoff/mullion_iq.toml core_1g --samples 0` at tt, ss and ff and `signoff sim signoff/mullion_iq.toml core_1g --corner tt --samples 16`, on 2026-12-22.
 
 | Row | Limit | Worst | Where | Margin | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -25,13 +25,13 @@ The rows below were judged by `signoff run signoff/mullion_iq.toml`, `signoff ru
 | Image rejection after calibration, 868 MHz | ≥ 28 dB | 43.5 dB | ff | 15.5 dB | extracted core and bias | loop_868 |
 | Calibration done, code steady, 433 MHz | ≤ 3 µs | 1.86 µs | every corner | 1.14 µs | extracted core and bias | loop_433 |
 | Power at 868 MHz, calibration running | ≤ 12 mW | 5.64 mW | tt | 6.36 mW | extracted core and bias | loop_868 |
-| Quadrature phase error at 1.0 GHz | ≤ 2.0° | 0.43° at the row's corners; 1.04° at ss, 1.62 V, 125 C (swing run) | ss | 1.57°; 0.96° | extracted core | core_1g |
-| Output swing at 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | ss, -40 C | 52.6 mV | extracted core | core_1g |
+| Quadrature phase error at 1.0 GHz | ≤ 2.0° | 0.74° at the row's corners; 1.44° at ss, 1.62 V, 125 C (swing run) | ss | 1.26°; 0.56° | extracted core and bias, schematic detector after done as load | core_1g |
+| Output swing at 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 301.8 mV | ss, -40 C | 51.8 mV | extracted core and bias, schematic detector after done as load | core_1g |
 | Detector sign at 0.2 dB, 30 seeds, 1.62 V, -40 C and 125 C | all right | 60 of 60, least margin 6.27 mV | ss, 125 C (sample 27) | | schematic detector | detector |
 | Detector sign, 30 seeds, ff, 1.62 V, 125 C (project row) | all right | 30 of 30, least margin 9.53 mV | ff (sample 22) | | schematic detector | detector |
 | Detector sign with seeded noise, from power-up, I first, 30 seeds, 1.62 V, -40 C and 125 C (project row) | all right | 60 of 60, least margin 3.80 mV | ss, -40 C (sample 6) | | schematic detector | detector_noisy |
 | Phase margin of the integrator OTA | ≥ 60° | 74.1° | ff | 14.1° | schematic | stability |
-| Phase error at 1.0 GHz, 16 mismatch seeds at tt (project row) | ≤ 2.0° | 0.227° | tt, sample 16 | 1.773° | extracted core | core_1g |
+| Phase error at 1.0 GHz, 16 mismatch seeds at tt (project row) | ≤ 2.0° | 0.53° | tt, sample 16 | 1.47° | extracted core and bias, schematic detector after done as load | core_1g |
 | Search rounding with an ideal detector, 409 cases (project row) | ≤ 0.5 LSB | 0.4994 LSB | tt | 0.0006 LSB | logic | rounding |
 | Image rejection at 868 MHz (stretch) | ≥ 40 dB | 46.1 dB | tt | 6.1 dB | extracted core and bias | loop_868 |
 | Model against the extracted core, Q over I at 64 codes, 868 MHz | ≤ 0.15 dB | 0.112 dB | tt, code 15 | 0.038 dB | model and extracted core | model |
@@ -42,7 +42,7 @@ The rows below were judged by `signoff run signoff/mullion_iq.toml`, `signoff ru
 | Setup and hold slack, 5 % derate | ≥ 0 ns | 12.051 and 0.879 ns slow, 14.004 and 0.190 ns fast | hold at fast | 0.190 ns | routed layout | flow |
 | ibs against the 10 µA reference (project row, signoff/bias.toml) | 0.85 to 1.15 | 0.918 and 1.088 | ss and ff | 0.068 and 0.062 | extracted bias cell | bias_currents |
 
-The drawn core alone, in `signoff run signoff/iq_core.toml`, ends SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's full rules, LVS matched for the core (256 devices, 18 ports) and the bias cell that the bench holds, and a phase error at 1.0 GHz of 0.12° (tt), 0.43° (ss) and 0.25° (ff) against 2.0°. The bias cell alone, in `signoff run signoff/bias.toml`, ends SIGNOFF PASS with DRC, LVS (29 devices, 12 ports), 933 fF of extracted wiring and its row.
+The drawn core alone, in `signoff run signoff/iq_core.toml`, ends SIGNOFF PASS: no DRC error in the kit's KLayout deck and Magic's full rules, LVS matched for the core (256 devices, 18 ports) and the bias cell that the bench holds, and a phase error at 1.0 GHz of 0.12° (tt), 0.43° (ss) and 0.25° (ff) against 2.0°. Its bench, benches/core_1g.sp, stands four equal 25 fF taps into the mux park level in for the detector, which load I and Q alike. In the whole IP after done the mux holds pair B on the I taps, and Q leads by 0.3 to 0.4° more (rows above). The bias cell alone, in `signoff run signoff/bias.toml`, ends SIGNOFF PASS with DRC, LVS (29 devices, 12 ports), 933 fF of extracted wiring and its row.
 
 The detector's decision noise, estimated from .noise with the squarer at its signal current (`make noise`, note "Decision noise of the detector"), is 2.63 mV rms at tt, 2.25 mV at ss, -40 C, 2.71 mV at ss, 125 C and 3.14 mV at ff, against 5.22, 9.55, 4.08 and 6.91 mV for the first detector without signal. The budget of 2.5 mV is met at ss, -40 C only, and the rest stands in signoff/pending. `make model-band` replays the model's search 2000 times a frequency with this noise, and with it scaled to stand for the least-margin seed of the sign rows, at tt, ss and ff: every search stays at or above 28 dB, the least being 32.3 dB (note "The model across the band").
 

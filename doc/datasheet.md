@@ -32,7 +32,7 @@ The detector sends I alone or Q alone into one squarer, alternately through each
 
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 125 C, res and cap low). Min and Max are taken over the corners that the row names, and Typ is tt. The worst figure of each row is the one that comes closest to its limit.
 
-The sign-off figures come from `signoff run signoff/mullion_iq.toml`, `signoff run signoff/iq_core.toml` and `signoff run signoff/bias.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Memory sink back at 10/1, ..."), the run of the project's results table. All three ended SIGNOFF PASS, every planted fault was caught, and signoff/pending holds the open items as parts not yet built. The figures of each corner were read from that run's table of values and logs. The band figures come from `make datasheet-plots` (AC of the extracted core, with the trim code that the search gives for an ideal detector) and from `make model-band` (AC of the model, with the code that the search gives on the model detector). The band records and the model's parameter files were made on the first stage's detector and bias cell and have not been run again.
+The sign-off figures come from `signoff run signoff/mullion_iq.toml`, `signoff run signoff/iq_core.toml` and `signoff run signoff/bias.toml`, made by `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (commit "Memory sink back at 10/1, ..."), the run of the project's results table. All three ended SIGNOFF PASS, every planted fault was caught, and signoff/pending holds the open items as parts not yet built. The figures of each corner were read from that run's table of values and logs. The rows of phase error and swing at 1.0 GHz come from later runs of core_1g, named below the table. The band figures come from `make datasheet-plots` (AC of the extracted core, with the trim code that the search gives for an ideal detector) and from `make model-band` (AC of the model, with the code that the search gives on the model detector). The band records and the model's parameter files were made on the first stage's detector and bias cell and have not been run again.
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -42,12 +42,12 @@ The sign-off figures come from `signoff run signoff/mullion_iq.toml`, `signoff r
 | Image rejection after trim, by AC | 0.40 to 1.00 GHz, every corner | | 33.9 dB | 34.7 dB (least at tt) | | ff, 0.40 GHz | extracted core | datasheet-plots |
 | Amplitude mismatch after trim, by AC | 0.40 to 1.00 GHz, every corner | | | 0.162 dB (largest at tt) | 0.185 dB | ff, 0.40 GHz | extracted core | datasheet-plots |
 | Calibration done, code steady | 433 MHz, every corner | ≤ 3 µs | 1.86 µs | 1.86 µs | 1.86 µs | every corner | extracted core and bias | sign-off loop_433 |
-| Quadrature phase error | 1.0 GHz, every corner | ≤ 2.0° | 0.12° | 0.12° | 0.43° (0.25° at ff) | ss | extracted core and bias | sign-off core_1g |
-| Quadrature phase error | 1.0 GHz, ss, 1.62 V, 125 C | ≤ 2.0° | | | 1.04° | ss, 125 C | extracted core and bias | sign-off core_1g (swing run) |
-| Quadrature phase error, 16 mismatch seeds | 1.0 GHz, tt | ≤ 2.0° | | | 0.227° | tt, sample 16 | extracted core and bias | sign-off core_1g |
+| Quadrature phase error | 1.0 GHz, every corner | ≤ 2.0° | 0.12° (ff) | 0.20° | 0.74° | ss | extracted core and bias, schematic detector after done as load | core_1g |
+| Quadrature phase error | 1.0 GHz, ss, 1.62 V, 125 C | ≤ 2.0° | | | 1.44° | ss, 125 C | extracted core and bias, schematic detector after done as load | core_1g (swing run) |
+| Quadrature phase error, 16 mismatch seeds | 1.0 GHz, tt | ≤ 2.0° | 0.10° | | 0.53° | tt, sample 16 | extracted core and bias, schematic detector after done as load | core_1g |
 | Quadrature phase error at the trimmed code, by AC | 0.40 to 1.00 GHz, every corner | | | 2.08° (largest at tt) | 2.08° | tt, 0.40 GHz | extracted core | datasheet-plots |
-| Output swing, peak differential per channel | 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 302.6 mV | | 305.1 mV (125 C) | ss, -40 C | extracted core and bias | sign-off core_1g |
-| Output swing, peak differential per channel | 1.0 GHz, at each corner's own supply and temperature | | 293.3 mV (tt) | 293.3 mV | 302.6 mV (ss) | tt | extracted core and bias | sign-off core_1g (295.1 mV at ff) |
+| Output swing, peak differential per channel | 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 301.8 mV | | 304.6 mV (125 C) | ss, -40 C | extracted core and bias, schematic detector after done as load | core_1g |
+| Output swing, peak differential per channel | 1.0 GHz, at each corner's own supply and temperature | | 292.3 mV (tt) | 292.3 mV | 301.8 mV (ss) | tt | extracted core and bias, schematic detector after done as load | core_1g (293.7 mV at ff) |
 | Power, calibration running | 868 MHz, tt | ≤ 12 mW | 4.77 mW (ss) | 5.64 mW | 6.58 mW (ff) | tt (row) | extracted core and bias | sign-off loop_868 |
 | Detector sign at 0.2 dB, 30 seeds | 868 MHz, ss, 1.62 V, -40 C and 125 C | all right | least margin 6.27 mV | 19.8 mV (tt, no mismatch) | 60 of 60 | ss, 125 C (sample 27) | schematic detector | sign-off detector |
 | Detector sign at 0.2 dB, 30 seeds | 868 MHz, ff, 1.62 V, 125 C | all right | least margin 9.53 mV | 13.1 mV (no mismatch) | 30 of 30 | ff (sample 22) | schematic detector | sign-off detector |
@@ -61,6 +61,8 @@ The sign-off figures come from `signoff run signoff/mullion_iq.toml`, `signoff r
 | ibs against the 10 µA reference | every corner | 0.85 to 1.15 | 0.918 (ss) | 1.004 | 1.088 (ff) | ff | extracted bias cell | sign-off bias_currents |
 
 The output swing row is set at 1.62 V on slow silicon, cold and hot. The runs at each corner's own supply and temperature come from the same core_1g runs.
+
+core_1g loads each output with the mixer gates (150 fF), the top level's 20 fF of wire and the detector as it rests after done, with its controls held at their levels after done (sel, pair, rst, hold and pd high). The mux then holds pair B on the I taps, so I is loaded more than Q and Q leads by 0.3 to 0.4° more than with an equal load. Its figures come from `signoff sim signoff/mullion_iq.toml core_1g --samples 0` at tt, ss and ff, and `--corner tt --samples 16` for the mismatch row, on 2026-12-22. The drawn core alone is signed in signoff/iq_core.toml with four equal 25 fF taps into the mux park level in place of the detector (benches/core_1g.sp), where it gives 0.12°, 0.43° and 0.25° at tt, ss and ff. The band records by AC (datasheet-plots) load the core with the same four taps.
 
 The model row is judged at tt. The same bench at ss and ff, in the runs of `make model-params` that wrote the committed parameter files, gave 0.097 dB (code 31) and 0.148 dB (code 15). The yield row's draws move the model's resistor units, switches, base legs, bias resistors and capacitors with spreads taken from 16 seeded runs of the network's parts. The kit's mismatch of the MIM capacitors is only about 0.03 %, so the draws move the balance by well under one step and the worst figure is set by the rounding at ss (note "Amplitude mismatch after trim over model draws").
 
@@ -100,7 +102,7 @@ The plot is loop_868 at tt from the clean-clone sign-off run (extracted core). T
 | Comparator | schematic | 0.001 | 0.001 | 0.003 |
 | Sum | | 5.639 | 4.768 | 6.562 |
 
-The sequencer's logic acts through d_cosim and is not counted. After done the combiner's tails and the squarer's output are off, while the integrator, the detector's bias lines and the squarer's bias diodes stay on, so that the next calibration needs no settling of them. No bench measures that state. From the figures above, it draws roughly the integrator's 0.6 mW and about 0.2 mW more than the first design's power-down at tt (an estimate, not a run).
+The sequencer's logic acts through d_cosim and is not counted. After done the combiner's tails and the squarer's output are off, while the integrator, the detector's bias lines and the squarer's bias diodes stay on, so that the next calibration needs no settling of them. core_1g runs in that state, and there the bias cell and the detector together draw 1.09 mW at tt, 0.80 mW at ss and 1.64 mW at ff, beside the core's 4.12, 3.66 and 4.57 mW (extracted bias cell, schematic detector, runs of the electrical characteristics).
 
 ## Detector decision noise
 

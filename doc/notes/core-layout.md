@@ -84,7 +84,7 @@ The wiring estimates that spice/iq_core.spice carried inside the core are remove
 
 ## Results
 
-core_1g on the extracted core:
+core_1g on the extracted core, with four equal taps in place of the detector (benches/core_1g.sp):
 
 | Corner | phase_error_deg | swing_mv |
 |---|---|---|
@@ -93,7 +93,7 @@ core_1g on the extracted core:
 | ss, 1.62 V, 125 C | 1.041 | 305.0 |
 | ff, 1.98 V, 125 C | 0.248 | 295.0 |
 
-The tt, ss and ff rows are the corners of `signoff run signoff/iq_core.toml`, whose phase row allows at most 2.0° at 1.0 GHz. The two ss rows are also the points of the swing row (at least 250 mV), from `signoff sim signoff/mullion_iq.toml core_1g --corner ss --samples 0`. On the schematic core_1g gives 0.030° and 409.3 mV at tt (`signoff sim signoff/mullion_iq.toml core_1g --corner tt --schematic`). The core's own wires stay inside the 0.4° that the layout is given (mullion-iq architecture, Budgets).
+The tt, ss and ff rows are the corners of `signoff run signoff/iq_core.toml`, whose phase row allows at most 2.0° at 1.0 GHz. The two ss rows are also the points of the swing row (at least 250 mV), from `signoff sim signoff/mullion_iq.toml core_1g --corner ss --samples 0`, made while that configuration ran the same deck. It now loads the core with the detector after done, which adds 0.3 to 0.4° (design review row 24). On the schematic core_1g gives 0.030° and 409.3 mV at tt (`signoff sim signoff/mullion_iq.toml core_1g --corner tt --schematic`). The core's own wires stay inside the 0.4° that the layout is given (mullion-iq architecture, Budgets).
 
 ### Swing
 

@@ -8,7 +8,7 @@ The locked corners move transistors and passives together. At ss the devices are
 | ss_low_rc_hot | ss | low | 125 C |
 | ff_high_rc_cold | ff | high | -40 C |
 
-The table of results comes from the present design: the detector, stability and loop benches simulate the schematic of the leaf cells, and core_1g, core_ac and the loop simulate iq_core extracted from its layout (capacitance only), since iq_core is listed with its layout. The sections after the results keep earlier runs on the schematic core, and each says so.
+The table of results comes from the present design: the detector, stability and loop benches simulate the schematic of the leaf cells, and core_1g, core_ac and the loop simulate iq_core extracted from its layout (capacitance only), since iq_core is listed with its layout. The sections after the results keep earlier runs on the schematic core, and each says so. Every core_1g figure in this note was made while core_1g loaded the core with four equal taps in place of the detector (now benches/core_1g.sp). `make crossings` now runs core_1g with the detector after done as its load (benches/core_1g_top.sp), which gives 0.3 to 0.4° more at the locked corners (design review row 24).
 
 ## Runs
 

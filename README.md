@@ -21,10 +21,10 @@ The rows below were judged by `signoff run signoff/mullion_iq.toml`, `signoff ru
 
 | Row | Limit | Worst | Where | Margin | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Image rejection after calibration, 433 MHz | ≥ 28 dB | 35.8 dB | ff | 7.8 dB | extracted core and bias | loop_433 |
-| Image rejection after calibration, 868 MHz | ≥ 28 dB | 43.5 dB | ff | 15.5 dB | extracted core and bias | loop_868 |
-| Calibration done, code steady, 433 MHz | ≤ 3 µs | 1.86 µs | every corner | 1.14 µs | extracted core and bias | loop_433 |
-| Power at 868 MHz, calibration running | ≤ 12 mW | 5.64 mW | tt | 6.36 mW | extracted core and bias | loop_868 |
+| Image rejection after calibration, 433 MHz | ≥ 28 dB | 35.8 dB | ff | 7.8 dB | extracted core and bias, schematic detector | loop_433 |
+| Image rejection after calibration, 868 MHz | ≥ 28 dB | 43.5 dB | ff | 15.5 dB | extracted core and bias, schematic detector | loop_868 |
+| Calibration done, code steady, 433 MHz | ≤ 3 µs | 1.86 µs | every corner | 1.14 µs | extracted core and bias, schematic detector | loop_433 |
+| Power at 868 MHz, calibration running | ≤ 12 mW | 5.64 mW | tt | 6.36 mW | extracted core and bias, schematic detector | loop_868 |
 | Quadrature phase error at 1.0 GHz | ≤ 2.0° | 0.74° at the row's corners; 1.44° at ss, 1.62 V, 125 C (swing run) | ss | 1.26°; 0.56° | extracted core and bias, schematic detector after done as load | core_1g |
 | Output swing at 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 301.8 mV | ss, -40 C | 51.8 mV | extracted core and bias, schematic detector after done as load | core_1g |
 | Detector sign at 0.2 dB, 30 seeds, 1.62 V, -40 C and 125 C | all right | 60 of 60, least margin 6.27 mV | ss, 125 C (sample 27) | | schematic detector | detector |
@@ -33,7 +33,7 @@ The rows below were judged by `signoff run signoff/mullion_iq.toml`, `signoff ru
 | Phase margin of the integrator OTA | ≥ 60° | 74.1° | ff | 14.1° | schematic | stability |
 | Phase error at 1.0 GHz, 16 mismatch seeds at tt (project row) | ≤ 2.0° | 0.53° | tt, sample 16 | 1.47° | extracted core and bias, schematic detector after done as load | core_1g |
 | Search rounding with an ideal detector, 409 cases (project row) | ≤ 0.5 LSB | 0.4994 LSB | tt | 0.0006 LSB | logic | rounding |
-| Image rejection at 868 MHz (stretch) | ≥ 40 dB | 46.1 dB | tt | 6.1 dB | extracted core and bias | loop_868 |
+| Image rejection at 868 MHz (stretch) | ≥ 40 dB | 46.1 dB | tt | 6.1 dB | extracted core and bias, schematic detector | loop_868 |
 | Model against the extracted core, Q over I at 64 codes, 868 MHz | ≤ 0.15 dB | 0.112 dB | tt, code 15 | 0.038 dB | model and extracted core | model |
 | Amplitude mismatch after trim within 0.5 dB, 200 model draws at 1.62 V, 0.40 to 1.00 GHz (stretch) | ≥ 99 % | 100 % (worst draw 0.081 dB) | ss | | model | yield |
 | Sequencer closed around the model, 45 cases over the band, three corners and mismatch draws | 0 failures | 0 | | | RTL and model | logic |
@@ -48,7 +48,7 @@ The detector's decision noise, estimated from .noise with the squarer at its sig
 
 In the recorded runs of `make loop-codes` (note "Final code against the best code by AC"), the loop ends on the best code of an AC sweep of all 64 codes at both frequencies and all three corners, on the extracted core. These runs, `make crossings` (note "Crossings of the ranges") and `make loop-seeds` (note "Calibration at 868 MHz over mismatch seeds") were made on the first stage's detector and bias cell and have not been run again.
 
-The layout pictures are drawn by `make layout-plot` from build/layout. The calibration plot below was drawn by `make plots LOOP_RECORD=...` from the loop_868 record at tt of the sign-off run of the first stage's detector (extracted core): the search tries 32, 48, 40, 36, 34 and 33, and ends on 32 with 46.3 dB. The loop of the sign-off run above ends on the same code with 46.1 dB.
+The layout pictures are drawn by `make layout-plot` from build/layout. The calibration plot below was drawn by `make plots LOOP_RECORD=...` from the loop_868 record at tt of the sign-off run of the first stage's detector (extracted core, schematic detector): the search tries 32, 48, 40, 36, 34 and 33, and ends on 32 with 46.3 dB. The loop of the sign-off run above ends on the same code with 46.1 dB.
 
 ![Layout of iq_core](doc/iq_core_layout.png)
 
@@ -75,7 +75,7 @@ Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 
 
 ## Calibration
 
-After rst_n rises, two clocks synchronise the reset and six decisions of six slots follow, most significant bit first. In each decision the trial code is applied, the integrator is reset while the squarer's memory stores the current of I through pair B, the integrator output is sampled, and then I and Q pass through pair A and pair B in the order I(A), Q(B), Q(A), I(B). The comparator decides in the sixth slot (cmp = 1 means I is stronger, so the bit is cleared). The half-LSB leg of each bank is off during the search and turns on when done rises, so the final setting is code + 0.5 and the search rounds. done rises on the 38th clock edge after rst_n, the detector is then powered down and the code holds. In power-down the combiner's tails and the squarer's output stop, while the detector's filtered bias lines and the integrator stay biased, so that the next calibration needs no settling of them.
+After rst_n rises, two clocks synchronise the reset and six decisions of six slots follow, most significant bit first. In each decision the trial code is applied, the integrator is reset while the squarer's memory stores the current of I through pair B, the integrator output is sampled, and then I and Q pass through pair A and pair B in the order I(A), Q(B), Q(A), I(B). The comparator decides in the sixth slot (cmp = 1 means I is stronger, so the bit is cleared). The half-LSB leg of each bank is off during the search and turns on when done rises, so the final setting is code + 0.5 and the search rounds. done rises on the 38th clock edge after rst_n, the detector is then powered down and the code holds. The code is right for the temperature at which it was found. A code found at one end of the temperature range misses 28 dB at the other, so rst_n must be pulsed again after the temperature has moved. In power-down the combiner's tails and the squarer's output stop, while the detector's filtered bias lines and the integrator stay biased, so that the next calibration needs no settling of them.
 
 ## Running
 

@@ -36,19 +36,19 @@ The sign-off figures come from `signoff run signoff/mullion_iq.toml`, `signoff r
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Image rejection after calibration | 433 MHz, every corner | ≥ 28 dB | 35.8 dB | 36.9 dB | 38.4 dB | ff | extracted core and bias | sign-off loop_433 |
-| Image rejection after calibration | 868 MHz, every corner | ≥ 28 dB | 43.5 dB | 46.1 dB | 50.6 dB | ff | extracted core and bias | sign-off loop_868 |
-| Image rejection after calibration (stretch) | 868 MHz, tt | ≥ 40 dB | | 46.1 dB | | tt | extracted core and bias | sign-off loop_868 |
+| Image rejection after calibration | 433 MHz, every corner | ≥ 28 dB | 35.8 dB | 36.9 dB | 38.4 dB | ff | extracted core and bias, schematic detector | sign-off loop_433 |
+| Image rejection after calibration | 868 MHz, every corner | ≥ 28 dB | 43.5 dB | 46.1 dB | 50.6 dB | ff | extracted core and bias, schematic detector | sign-off loop_868 |
+| Image rejection after calibration (stretch) | 868 MHz, tt | ≥ 40 dB | | 46.1 dB | | tt | extracted core and bias, schematic detector | sign-off loop_868 |
 | Image rejection after trim, by AC | 0.40 to 1.00 GHz, every corner | | 33.9 dB | 34.7 dB (least at tt) | | ff, 0.40 GHz | extracted core | datasheet-plots |
 | Amplitude mismatch after trim, by AC | 0.40 to 1.00 GHz, every corner | | | 0.162 dB (largest at tt) | 0.185 dB | ff, 0.40 GHz | extracted core | datasheet-plots |
-| Calibration done, code steady | 433 MHz, every corner | ≤ 3 µs | 1.86 µs | 1.86 µs | 1.86 µs | every corner | extracted core and bias | sign-off loop_433 |
+| Calibration done, code steady | 433 MHz, every corner | ≤ 3 µs | 1.86 µs | 1.86 µs | 1.86 µs | every corner | extracted core and bias, schematic detector | sign-off loop_433 |
 | Quadrature phase error | 1.0 GHz, every corner | ≤ 2.0° | 0.12° (ff) | 0.20° | 0.74° | ss | extracted core and bias, schematic detector after done as load | core_1g |
 | Quadrature phase error | 1.0 GHz, ss, 1.62 V, 125 C | ≤ 2.0° | | | 1.44° | ss, 125 C | extracted core and bias, schematic detector after done as load | core_1g (swing run) |
 | Quadrature phase error, 16 mismatch seeds | 1.0 GHz, tt | ≤ 2.0° | 0.10° | | 0.53° | tt, sample 16 | extracted core and bias, schematic detector after done as load | core_1g |
 | Quadrature phase error at the trimmed code, by AC | 0.40 to 1.00 GHz, every corner | | | 2.08° (largest at tt) | 2.08° | tt, 0.40 GHz | extracted core | datasheet-plots |
 | Output swing, peak differential per channel | 1.0 GHz, 1.62 V, -40 C and 125 C | ≥ 250 mV | 301.8 mV | | 304.6 mV (125 C) | ss, -40 C | extracted core and bias, schematic detector after done as load | core_1g |
 | Output swing, peak differential per channel | 1.0 GHz, at each corner's own supply and temperature | | 292.3 mV (tt) | 292.3 mV | 301.8 mV (ss) | tt | extracted core and bias, schematic detector after done as load | core_1g (293.7 mV at ff) |
-| Power, calibration running | 868 MHz, tt | ≤ 12 mW | 4.77 mW (ss) | 5.64 mW | 6.58 mW (ff) | tt (row) | extracted core and bias | sign-off loop_868 |
+| Power, calibration running | 868 MHz, tt | ≤ 12 mW | 4.77 mW (ss) | 5.64 mW | 6.58 mW (ff) | tt (row) | extracted core and bias, schematic detector | sign-off loop_868 |
 | Detector sign at 0.2 dB, 30 seeds | 868 MHz, ss, 1.62 V, -40 C and 125 C | all right | least margin 6.27 mV | 19.8 mV (tt, no mismatch) | 60 of 60 | ss, 125 C (sample 27) | schematic detector | sign-off detector |
 | Detector sign at 0.2 dB, 30 seeds | 868 MHz, ff, 1.62 V, 125 C | all right | least margin 9.53 mV | 13.1 mV (no mismatch) | 30 of 30 | ff (sample 22) | schematic detector | sign-off detector |
 | Detector sign with seeded noise, from power-up, 30 seeds | 868 MHz, ss, 1.62 V, -40 C and 125 C | all right | least margin 3.80 mV | | 60 of 60 | ss, -40 C (sample 6) | schematic detector | sign-off detector_noisy |
@@ -81,11 +81,11 @@ A calibration starts on the rising edge of rst_n. The detector is powered from t
 | S4 | I through pair B | integrates, Cf + | |
 | CMP | I through pair B | holds | the comparator is strobed, and cmp = 1 (I stronger) clears the trial bit |
 
-The half-LSB leg of each bank is off during the trials and turns on when done rises, so the final setting is code + 0.5 and the search rounds. done rises on the 38th clock edge after rst_n, 1.86 µs after its release in every loop run, the detector is then powered down and the code holds. The first trial is code 32.
+The half-LSB leg of each bank is off during the trials and turns on when done rises, so the final setting is code + 0.5 and the search rounds. done rises on the 38th clock edge after rst_n, 1.86 µs after its release in every loop run, the detector is then powered down and the code holds. The code is right for the temperature at which it was found. A code found at one end of the temperature range misses 28 dB at the other, so rst_n must be pulsed again after the temperature has moved. The first trial is code 32.
 
 ![Calibration at 868 MHz and tt](loop_868_tt.png)
 
-The plot is loop_868 at tt from the clean-clone sign-off run (extracted core). The search tries 32, 48, 40, 36, 34 and 33 and ends on 32, with 46.3 dB.
+The plot is loop_868 at tt from the clean-clone sign-off run (extracted core and bias, schematic detector). The search tries 32, 48, 40, 36, 34 and 33 and ends on 32, with 46.3 dB.
 
 ## Power by block
 
@@ -174,7 +174,7 @@ The flow is timed on the extracted parasitics at 20 MHz with a derate of 0.95 ea
 
 ## Layout
 
-Every analog block is drawn in Magic by its own script in layout/, with the kit's device generators and its own wires. Each passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in LVS, and `make layout-plot` draws the pictures below.
+Every analog block is drawn in Magic by its own script in layout/, with the kit's device generators and its own wires. Each passes the kit's KLayout DRC deck and Magic's full rules, each but the assembled detector matches its schematic in LVS, and `make layout-plot` draws the pictures below.
 
 | Block | Size (µm) | Devices in LVS | Wiring (fF) | Matching | Configuration |
 |---|---|---|---|---|---|
@@ -184,9 +184,9 @@ Every analog block is drawn in Magic by its own script in layout/, with the kit'
 | squarer | 156 × 226 | 36 | 1596 | core in one common-centroid array, sinks and output mirror interdigitated | scratch run (note "Squarer layout") |
 | integrator | 110 × 246 | 70 | 1163 | input pair and mirror in common centroid, the two Cf halves in one array | scratch run (note "Integrator layout") |
 | comparator | 43 × 97 | 35 | 356 | input pair ABBA over BAAB with dummies, symmetric latch | scratch run (note "Comparator layout") |
-| detector | 273 × 400 | | | the four cells above placed and wired; dp and dn mirror images, 107 µm each | DRC only in the build; LVS and the sign row in a scratch run (note "Detector layout") |
+| detector | 273 × 400 | fails | | the four cells above placed and wired; dp and dn mirror images, 107 µm each | DRC only in the build. LVS fails on the shipped netlist spice/detector.spice, whose six wire estimates no layout can match, and passes in a scratch run on a copy without them (note "Detector layout") |
 
-The core and the bias cell are simulated from their extraction in every bench that holds them. The detector is drawn, but its rows still run its schematic with wire estimates, because the drawn detector misses the sign at tt: extracted whole it holds 2.04 mV for a 0.2 dB Q decision and decides it for I. Extracted alone at tt, the combiner takes the 0.2 dB margin from 19.8 to 7.7 mV and the squarer to 11.7 mV, because the pair gate, tail and drain wiring loads nodes that the design estimated at 8 to 15 fF (signoff/pending).
+The core and the bias cell are simulated from their extraction in every bench that holds them. No figure of this datasheet comes from the drawn detector. Every bench that holds the detector runs its schematic with wire estimates, because the drawn detector misses the sign at tt: extracted whole it holds 2.04 mV for a 0.2 dB Q decision and decides it for I. Extracted alone at tt, the combiner takes the 0.2 dB margin from 19.8 to 7.7 mV and the squarer to 11.7 mV, because the pair gate, tail and drain wiring loads nodes that the design estimated at 8 to 15 fF (signoff/pending). With the drawn detector the calibration at 868 MHz ends on a lower code than with the schematic detector, still above 28 dB, and misses the 40 dB stretch row at tt (runs of the loop with the detector extracted, not kept as recorded runs).
 
 ![Layout of iq_core](iq_core_layout.png)
 

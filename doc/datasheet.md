@@ -62,7 +62,7 @@ The sign-off figures come from `signoff run signoff/mullion_iq.toml`, `signoff r
 
 The output swing row is set at 1.62 V on slow silicon, cold and hot. The runs at each corner's own supply and temperature come from the same core_1g runs.
 
-core_1g loads each output with the mixer gates (150 fF), the top level's 20 fF of wire and the detector as it rests after done, with its controls held at their levels after done (sel, pair, rst, hold and pd high). The mux then holds pair B on the I taps, so I is loaded more than Q and Q leads by 0.3 to 0.4° more than with an equal load. Its figures come from `signoff sim signoff/mullion_iq.toml core_1g --samples 0` at tt, ss and ff, and `--corner tt --samples 16` for the mismatch row, on 2026-12-22. The drawn core alone is signed in signoff/iq_core.toml with four equal 25 fF taps into the mux park level in place of the detector (benches/core_1g.sp), where it gives 0.12°, 0.43° and 0.25° at tt, ss and ff. The band records by AC (datasheet-plots) load the core with the same four taps.
+core_1g loads each output with the mixer gates (150 fF), the top level's 20 fF of wire and the detector, with its controls held at their levels after done (sel, pair, rst, hold and pd high). The mux then holds pair B on the I taps, so I is loaded more than Q and Q leads by 0.3 to 0.4° more than with an equal load. Its figures come from `signoff sim signoff/mullion_iq.toml core_1g --samples 0` at tt, ss and ff, and `--corner tt --samples 16` for the mismatch row, on 2026-12-22. The drawn core alone is signed in signoff/iq_core.toml with four equal 25 fF taps into the mux park level in place of the detector (benches/core_1g.sp), where it gives 0.12°, 0.43° and 0.25° at tt, ss and ff.
 
 The model row is judged at tt. The same bench at ss and ff, in the runs of `make model-params` that wrote the committed parameter files, gave 0.097 dB (code 31) and 0.148 dB (code 15). The yield row's draws move the model's resistor units, switches, base legs, bias resistors and capacitors with spreads taken from 16 seeded runs of the network's parts. The kit's mismatch of the MIM capacitors is only about 0.03 %, so the draws move the balance by well under one step and the worst figure is set by the rounding at ss (note "Amplitude mismatch after trim over model draws").
 
@@ -119,7 +119,7 @@ The budget is 2.5 mV at every corner, with the squarer's share within 2.3 mV at 
 
 ## Across the band
 
-The plots are drawn by `make datasheet-plots`. The points are an AC sweep of the extracted core over all 64 codes at 15 frequencies at tt, ss and ff (benches/core_band.sp, half leg on). The trimmed code at each frequency is the one that the search would end on with an ideal detector, the largest code whose setting lies at or below the balance point, so that code + 0.5 lies nearest it. At 433 and 868 MHz these are exactly the final codes of the calibration loops at all three corners (10, 14, 6 and 32, 41, 24). Before trim means code 32 held in the final state.
+The plots are drawn by `make datasheet-plots`. The points are an AC sweep of the extracted core over all 64 codes at 15 frequencies at tt, ss and ff (benches/core_band.sp, half leg on), with four equal 25 fF taps into the mux park level standing in for the detector. The trimmed code at each frequency is the one that the search would end on with an ideal detector, the largest code whose setting lies at or below the balance point, so that code + 0.5 lies nearest it. At 433 and 868 MHz these are exactly the final codes of the calibration loops at all three corners (10, 14, 6 and 32, 41, 24). Before trim means code 32 held in the final state.
 
 The lines are the model alone by AC at 27 frequencies from 0.40 to 1.00 GHz, each corner with its own parameter file, run by `make model-band` (note "The model across the band"). There the search is replayed on the model detector's decision, with the trials at the half leg off and the final setting at the half leg on. The model reads Q over I 0.04 to 0.15 dB below the extracted core, so its search ends on the same code or one below. Its least image rejection after trim is 36.3, 37.5 and 34.0 dB at tt, ss and ff, against 34.7, 36.2 and 33.9 dB on the extracted core.
 

@@ -95,7 +95,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make model-band`, `make datasheet-plots`, `make noise`, `make power` | recorded runs of the datasheet: the model across the band at tt, ss and ff, the AC band records of the extracted core (four equal taps standing in for the detector) and the datasheet's plots, the detector's decision noise estimate from .noise at tt, ss at -40 C and 125 C, and ff, and the power by block at tt, ss and ff |
 | `make crossings`, `make loop-codes`, `make loop-seeds` | recorded runs, each written into its note: each block's shortest bench at the crossings of the ranges; both loops beside an AC reference core at tt, ss and ff, for the final code against the best code; and loop_868 at tt over five mismatch seeds |
 
-CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the drawn blocks' sign-off runs go beside the whole IP's. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 4934 s (82 min 14 s, as it printed) on 2026-12-21 at the commit of the results above, against the 35 minutes aimed at (signoff/pending). The spec check of mullion_iq took 4711 s of it. The 90 detector runs and the 60 runs of detector_noisy take 2 to 3 minutes each on the busy cores, loop_868 about 31 minutes and each core_1g run about 6 minutes. core_1g records 25 periods from 45 ns instead of 31 from 100 ns, and the detector benches run with KLU, both with the same figures to the printed digits. A first clean-clone run, one commit earlier, was stopped after about 55 minutes once its fast, hot, low-supply sign row had failed (design review row 23).
+CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make test`, where the drawn blocks' sign-off runs go beside the whole IP's. On a clean clone with an empty HOME, on this machine's 8 cores, `.ci/run` took 4934 s (82 min 14 s, as it printed) on 2026-12-21 at the commit of the results above, against the 35 minutes aimed at (signoff/pending). The spec check of mullion_iq took 4711 s of it. The 90 detector runs and the 60 runs of detector_noisy take 2 to 3 minutes each on the busy cores, loop_868 about 31 minutes and each core_1g run about 6 minutes. core_1g records 25 periods from 45 ns instead of 31 from 100 ns, and the detector benches run with KLU, both with the same figures to the printed digits. A first clean-clone run, one commit earlier, was stopped after about 55 minutes once its fast, hot, low-supply sign row had failed (design review row 23). A later clean-clone run with an empty HOME, on 2026-12-22 at the commit "The band records by AC name the four taps that stand in for the detector, ...", took 1442 s with nothing else running on the 8 cores (spec check 1363 s, loop_868 at tt about 9 minutes). All three configurations ended SIGNOFF PASS, every planted fault was caught, and every figure of the results table came out as the table gives it, the rows of core_1g included.
 
 ## Files
 

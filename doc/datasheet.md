@@ -186,7 +186,7 @@ Every analog block is drawn in Magic by its own script in layout/, with the kit'
 | comparator | 43 × 97 | 35 | 356 | input pair ABBA over BAAB with dummies, symmetric latch | scratch run (note "Comparator layout") |
 | detector | 273 × 400 | fails | | the four cells above placed and wired; dp and dn mirror images, 107 µm each | DRC only in the build. LVS fails on the shipped netlist spice/detector.spice, whose six wire estimates no layout can match, and passes in a scratch run on a copy without them (note "Detector layout") |
 
-The core and the bias cell are simulated from their extraction in every bench that holds them. No figure of this datasheet comes from the drawn detector. Every bench that holds the detector runs its schematic with wire estimates, because the drawn detector misses the sign at tt: extracted whole it holds 2.04 mV for a 0.2 dB Q decision and decides it for I. Extracted alone at tt, the combiner takes the 0.2 dB margin from 19.8 to 7.7 mV and the squarer to 11.7 mV, because the pair gate, tail and drain wiring loads nodes that the design estimated at 8 to 15 fF (signoff/pending). With the drawn detector the calibration at 868 MHz ends on a lower code than with the schematic detector, still above 28 dB, and misses the 40 dB stretch row at tt (runs of the loop with the detector extracted, not kept as recorded runs).
+The core and the bias cell are simulated from their extraction in every bench that holds them. No figure of this datasheet comes from the drawn detector. Every bench that holds the detector runs its schematic with wire estimates, because the drawn detector misses the sign at tt: extracted whole it holds 2.04 mV for a 0.2 dB Q decision and decides it for I. Extracted alone at tt, the combiner takes the 0.2 dB margin from 19.8 to 7.7 mV and the squarer to 11.7 mV, because the pair gate, tail and drain wiring loads nodes that the design estimated at 8 to 15 fF (signoff/pending). With the drawn detector the calibration at 868 MHz ends on a lower code than with the schematic detector, still above 28 dB, and misses the 40 dB stretch row at tt. At 1.0 GHz on ss, 1.62 V, 125 C it ends one code below the schematic detector, where the phase error passes 2.0°, so that corner misses the phase row (runs of the whole IP with the detector extracted, not kept as recorded runs).
 
 ![Layout of iq_core](iq_core_layout.png)
 

@@ -17,20 +17,7 @@ rlon lo_sn lo_n 50
 * DUT, FINAL STATE
 xbias vdd vss ibias vdd vcm vbsf vbn vbmux vref vdd vdd vdd bias
 xcore vdd vss vcm vbsf vbn lo_p lo_n ip in qp qn t0 t1 t2 t3 t4 t5 half iq_core
-vt0 t0_s 0 0
-vt1 t1_s 0 0
-vt2 t2_s 0 0
-vt3 t3_s 0 0
-vt4 t4_s 0 0
-vt5 t5_s 0 0
-vhalf half_s 0 {vdd}
-rt0 t0_s t0 500
-rt1 t1_s t1 500
-rt2 t2_s t2 500
-rt3 t3_s t3 500
-rt4 t4_s t4 500
-rt5 t5_s t5 500
-rhalf half_s half 500
+.include trim_code.spice
 
 * LOADS
 xload_ip ip vss mixer_load
